@@ -1,0 +1,47 @@
+# bafresonator_sdm: build, design runs and checks. `make check` is the test command of the README
+# and of CI; `make demo` runs the main job (the whole modulator at typical, bitstream mean and SNDR).
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= sine
+
+.PHONY: all check test signoff pending demo sim design budget cases clean
+
+all: check
+
+# the README's test command: unit tests of the product scripts, then the sign-off of every
+# configuration in signoff/, then the list of what is still open
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending (unmet rows, parts not built yet)"; cat signoff/pending
+
+# the main job: the whole modulator on transistors at the typical corner, a -3.5 dBFS tone
+demo:
+	signoff sim signoff/sdm.toml sine --corner tt
+
+# one bench at one corner while designing: make sim BENCH=gres CORNER=ss_cold
+sim:
+	signoff sim signoff/sdm.toml $(BENCH) --corner $(CORNER) --samples 0
+
+# design benches with no row (ron, phases, ota2_dc), at every corner
+design:
+	@set -e; for b in ron phases ota2_dc; do \
+	  for c in tt ss_cold ss_hot ff_cold; do signoff sim benches/design.toml $$b --corner $$c --samples 0; done; done
+
+# the error budget, written to docs/budget.md (generated)
+budget:
+	$(PYTHON) budget/budget.py > docs/budget.md
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

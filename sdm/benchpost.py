@@ -1,0 +1,73 @@
+"""Post scripts of the whole-modulator decks (signoff runs them after each run, in the project's
+root, with the run's folder in $SIGNOFF_DIR). Each prints its figures as 'name = number' and exits
+non-zero when the record can't be judged.
+
+    python3 sdm/benchpost.py sine      reads sine.txt: sndr_db of 1024 decisions, tone bin 5
+    python3 sdm/benchpost.py startup   reads startup.txt: cycles until both output CMs stay in vcm +/- 50 mV
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sdm.record import TCLK, decisions, load_wrdata  # noqa: E402
+from sdm.spectrum import RecordError, sndr_db  # noqa: E402
+
+FS = 1 / TCLK
+BAND = 200e3
+SINE_N, SINE_SKIP, SINE_BIN = 1024, 32, 5
+CM_WINDOW = 0.05
+
+
+def env_float(name: str) -> float:
+    try:
+        return float(os.environ[name])
+    except (KeyError, ValueError) as e:
+        raise RecordError(f"${name} is not set to a number") from e
+
+
+def sine(run: Path) -> None:
+    vdd = env_float("SIGNOFF_VDD")
+    bits, ts, t_rel = decisions(run / "sine.txt", vdd, SINE_N, SINE_SKIP)
+    # the decision read at ts reflects the input sampled about two clocks earlier
+    ref = np.sin(2 * np.pi * SINE_BIN / SINE_N * FS * (ts - 2 * TCLK))
+    s = sndr_db(bits, FS, BAND, SINE_BIN, expect_len=SINE_N, reference=ref)
+    print(f"t_release_ns = {t_rel * 1e9:.3f}")
+    print(f"mean_fs = {bits.mean():.5f}")
+    print(f"sndr_db = {s:.3f}")
+
+
+def startup(run: Path) -> None:
+    vcm = env_float("SIGNOFF_VCM")
+    a = load_wrdata(run / "startup.txt", 2)
+    t, cm1, cm2 = a[:, 0], a[:, 1], a[:, 2]
+    out = (np.abs(cm1 - vcm) > CM_WINDOW) | (np.abs(cm2 - vcm) > CM_WINDOW)
+    if not out.any():
+        raise RecordError("common modes never left the window: the supply ramp is missing")
+    last = np.nonzero(out)[0][-1]
+    if last >= len(t) - 1 or t[-1] - t[last] < 16 * TCLK:
+        raise RecordError(f"common modes still outside vcm +/- {CM_WINDOW * 1e3:.0f} mV within 16 "
+                          f"clocks of the record's end ({t[-1] * 1e6:.2f} us): not settled")
+    print(f"cm1_end_v = {cm1[-1]:.4f}")
+    print(f"cm2_end_v = {cm2[-1]:.4f}")
+    print(f"cycles = {t[last + 1] / TCLK:.2f}")
+
+
+def main() -> int:
+    if len(sys.argv) != 2 or sys.argv[1] not in ("sine", "startup"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        {"sine": sine, "startup": startup}[sys.argv[1]](run)
+    except RecordError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,104 @@
+"""SNDR and mean of a modulator bitstream: the product's measurement scripts.
+
+sndr_db(bits, fs, band, tone_bin) takes a record of decisions (+1/-1, or 1/0), applies a Hann
+window, and returns the in-band signal-to-noise-and-distortion ratio in dB: signal = the tone's
+bin and its two neighbours on each side (Hann main lobe plus margin); noise and distortion =
+every other bin from bin 3 (above the window's DC lobe) to the band edge.
+
+mean_fs(bits) returns the bitstream mean in units of full scale (+1 = +FS).
+
+Both refuse a record that can't be judged: empty, too short for the band or tone, containing
+values other than the two levels, or (for SNDR) one whose tone is not the largest in-band line,
+which is what a reversed sign or a record cut short gives. They raise RecordError; they never
+return a default figure.
+"""
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    """A bitstream that can't be judged."""
+
+
+SIGNAL_HALF_WIDTH = 2      # bins either side of the tone counted as signal
+DC_BINS = 3                # bins 0..2 are the window's DC lobe
+
+
+def as_bits(record) -> np.ndarray:
+    """Return the record as +1/-1 floats; 1/0 records are mapped 1 -> +1, 0 -> -1."""
+    b = np.asarray(record, dtype=float).ravel()
+    if b.size == 0:
+        raise RecordError("empty record")
+    if not np.all(np.isfinite(b)):
+        raise RecordError("record holds non-numbers")
+    levels = set(np.unique(b).tolist())
+    if levels <= {0.0, 1.0}:
+        return 2.0 * b - 1.0
+    if levels <= {-1.0, 1.0}:
+        return b
+    raise RecordError(f"record holds levels other than +1/-1 or 1/0: {sorted(levels)[:5]}")
+
+
+def mean_fs(record, expect_len: int | None = None) -> float:
+    """Bitstream mean in units of full scale. expect_len, if given, must equal the record's length."""
+    b = as_bits(record)
+    if expect_len is not None and b.size != expect_len:
+        raise RecordError(f"record has {b.size} decisions, {expect_len} expected (truncated?)")
+    return float(b.mean())
+
+
+def sndr_db(record, fs: float, band: float, tone_bin: int,
+            expect_len: int | None = None, reference=None) -> float:
+    """In-band SNDR in dB of a Hann-windowed record with a tone at tone_bin. With reference (the
+    input sine, one sample a decision), a tone of reversed sign is refused."""
+    b = as_bits(record)
+    n = b.size
+    if expect_len is not None and n != expect_len:
+        raise RecordError(f"record has {n} decisions, {expect_len} expected (truncated?)")
+    band_bin = int(np.floor(band / fs * n))
+    if band_bin <= DC_BINS + 2 * SIGNAL_HALF_WIDTH + 2:
+        raise RecordError(f"record of {n} decisions is too short for a {band:g} Hz band")
+    if not DC_BINS + SIGNAL_HALF_WIDTH <= tone_bin <= band_bin - SIGNAL_HALF_WIDTH:
+        raise RecordError(f"tone bin {tone_bin} lies outside the band (bins {DC_BINS}..{band_bin})")
+    w = np.hanning(n)
+    spec = np.abs(np.fft.rfft((b - b.mean()) * w)) ** 2
+    inband = spec[DC_BINS:band_bin + 1]
+    sig_lo, sig_hi = tone_bin - SIGNAL_HALF_WIDTH, tone_bin + SIGNAL_HALF_WIDTH
+    signal = spec[sig_lo:sig_hi + 1].sum()
+    noise = inband.sum() - signal
+    peak_bin = DC_BINS + int(np.argmax(inband))
+    if not sig_lo <= peak_bin <= sig_hi:
+        raise RecordError(f"largest in-band line is at bin {peak_bin}, not at the tone (bin {tone_bin})")
+    if noise <= 0:
+        raise RecordError("no in-band noise: the record is not a modulator's")
+    if reference is not None:
+        ref = np.asarray(reference, dtype=float).ravel()
+        if ref.size != n:
+            raise RecordError(f"reference has {ref.size} samples, record {n}")
+        if np.dot(b - b.mean(), (ref - ref.mean()) * w) <= 0:
+            raise RecordError("the tone is reversed against the input: the loop's sign is wrong")
+    return float(10 * np.log10(signal / noise))
+
+
+def mean_error_pct(record, x_fs: float, expect_len: int | None = None) -> float:
+    """|bitstream mean - x| in % of full scale, for a DC input x in units of full scale."""
+    return abs(mean_fs(record, expect_len) - x_fs) * 100.0
+
+
+def read_record(path) -> np.ndarray:
+    """Read a bitstream file: one decision a line (or ngspice wrdata 'time value' pairs); a line
+    that does not parse is an error, as is a file with no decision."""
+    bits = []
+    with open(path) as f:
+        for k, line in enumerate(f, 1):
+            s = line.split()
+            if not s:
+                continue
+            try:
+                v = float(s[-1])
+            except ValueError as e:
+                raise RecordError(f"{path}:{k}: unparsed line {line.strip()!r}") from e
+            bits.append(v)
+    if not bits:
+        raise RecordError(f"{path}: no decision in the file")
+    return np.array(bits)

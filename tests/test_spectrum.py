@@ -1,0 +1,89 @@
+"""Tests of the product's SNDR and bitstream-mean scripts (sdm/spectrum.py) on the synthetic
+records of tests/cases/ (see make_cases.py there for how each was made and its known figure)."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sdm.spectrum import RecordError, mean_error_pct, mean_fs, read_record, sndr_db
+
+CASES = Path(__file__).resolve().parent / "cases"
+FS = 6.4e6
+
+
+def square():
+    return read_record(CASES / "square_k16.txt")
+
+
+def test_square_wave_known_sndr_two_harmonics():
+    # band edge at bin 100: harmonics 3 (bin 48) and 5 (bin 80) in band
+    s = sndr_db(square(), fs=4096.0, band=100.0, tone_bin=16)
+    assert s == pytest.approx(10 * np.log10(1 / (1 / 9 + 1 / 25)), abs=0.01)
+
+
+def test_square_wave_known_sndr_one_harmonic():
+    s = sndr_db(square(), fs=4096.0, band=60.0, tone_bin=16)
+    assert s == pytest.approx(10 * np.log10(9), abs=0.01)
+
+
+def test_zero_one_levels_equal_plus_minus_one():
+    sq = square()
+    assert sndr_db((sq + 1) / 2, 4096.0, 100.0, 16) == pytest.approx(sndr_db(sq, 4096.0, 100.0, 16))
+
+
+def test_modulator_record_in_expected_range():
+    rec = read_record(CASES / "sdm_tone.txt")
+    n = rec.size
+    ref = np.sin(2 * np.pi * 41 * np.arange(n) / n)
+    s = sndr_db(rec, FS, 200e3, 41, expect_len=8192, reference=ref)
+    assert 40.0 < s < 50.0      # ideal second-order loop at OSR 16, 8192 decisions
+
+
+def test_reversed_sign_is_refused_by_sndr():
+    rec = read_record(CASES / "sdm_tone.txt")
+    n = rec.size
+    ref = np.sin(2 * np.pi * 41 * np.arange(n) / n)
+    with pytest.raises(RecordError, match="reversed"):
+        sndr_db(-rec, FS, 200e3, 41, reference=ref)
+
+
+def test_reversed_sign_fails_the_mean_row():
+    rec = read_record(CASES / "dc_half.txt")
+    assert mean_error_pct(rec, 0.5, expect_len=256) < 3.0
+    assert mean_error_pct(-rec, 0.5, expect_len=256) > 90.0
+
+
+def test_mean_of_ideal_loop():
+    assert mean_fs(read_record(CASES / "dc_half.txt")) == pytest.approx(0.5, abs=0.03)
+
+
+def test_empty_record_fails():
+    with pytest.raises(RecordError):
+        read_record(CASES / "empty.txt")
+    with pytest.raises(RecordError, match="empty"):
+        sndr_db([], FS, 200e3, 11)
+    with pytest.raises(RecordError, match="empty"):
+        mean_fs([])
+
+
+def test_truncated_record_fails():
+    with pytest.raises(RecordError):
+        sndr_db(read_record(CASES / "truncated.txt"), FS, 200e3, 41, expect_len=8192)
+
+
+def test_truncated_but_clean_record_fails_on_length():
+    rec = read_record(CASES / "sdm_tone.txt")[:5000]
+    with pytest.raises(RecordError, match="expected"):
+        sndr_db(rec, FS, 200e3, 41, expect_len=8192)
+    with pytest.raises(RecordError, match="expected"):
+        mean_fs(rec[:200], expect_len=256)
+
+
+def test_too_short_for_band_fails():
+    with pytest.raises(RecordError, match="too short"):
+        sndr_db(np.ones(16) * np.array([1, -1] * 8), FS, 200e3, 3)
+
+
+def test_other_levels_fail():
+    with pytest.raises(RecordError, match="levels"):
+        mean_fs([1, -1, 0.5])
