@@ -4,9 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= sine
 
-.PHONY: all check test signoff pending demo sim design budget cases clean
+.PHONY: all setup check test signoff pending demo sim design budget cases clean
 
 all: check
+
+# Python packages the scripts and tests import (the EDA tools come with the machine)
+setup:
+	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
 # the README's test command: unit tests of the product scripts, then the sign-off of every
 # configuration in signoff/, then the list of what is still open

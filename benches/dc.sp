@@ -10,9 +10,9 @@ dc: bitstream mean of the whole modulator for a DC input, 256 decisions after re
 .include sdm_bench.inc
 .control
 save v(dout) v(xdut.rst) i(vsup)
-tran 2n {302*tclk} 0
-* converting window: from the release (~31.5 clocks) to the end
-meas tran iavg avg i(vsup) from={34*tclk} to={302*tclk}
+tran 10n 47.1875u 0
+* converting window: from the release (~31.5 clocks) to the end (34 to 302 clocks of 156.25 ns)
+meas tran iavg avg i(vsup) from=5.3125u to=47.1875u
 let idd_ua = -iavg*1e6
 echo "idd_vdd_ua = $&idd_ua"
 wrdata dc.txt v(dout) v(xdut.rst)

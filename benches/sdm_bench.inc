@@ -35,3 +35,5 @@ rrst rst_s rst_n 100
 xdut vdd vss clk rst_n xp xn vrefp vrefn vcm ibias dout y sdm
 * dout's load: an hd flop's D pin of the decimator that follows (est. 5 fF with wiring)
 cdout dout vss 5f
+* KLU sparse solver: 1.4x faster than the default on this ~560-MOSFET circuit (60-clock probe runs)
+.option klu

@@ -11,7 +11,7 @@ sine: SNDR of the whole modulator on transistors, 1024 decisions after 32 settli
 .include sdm_bench.inc
 .control
 save v(dout) v(xdut.rst)
-tran 2n {1092*tclk} 0
+tran 10n 170.625u 0
 wrdata sine.txt v(dout) v(xdut.rst)
 .endc
 .end

@@ -3,7 +3,9 @@ root, with the run's folder in $SIGNOFF_DIR). Each prints its figures as 'name =
 non-zero when the record can't be judged.
 
     python3 sdm/benchpost.py sine      reads sine.txt: sndr_db of 1024 decisions, tone bin 5
-    python3 sdm/benchpost.py startup   reads startup.txt: cycles until both output CMs stay in vcm +/- 50 mV
+    python3 sdm/benchpost.py startup   reads startup.txt: cycles until both output CMs stay in vcm +/- 50 mV,
+                                       judged at the end of each phase (the ~1 ns switching kicks at the
+                                       phase edges are not the common mode that the CMFB holds)
 """
 
 import os
@@ -43,7 +45,12 @@ def sine(run: Path) -> None:
 def startup(run: Path) -> None:
     vcm = env_float("SIGNOFF_VCM")
     a = load_wrdata(run / "startup.txt", 2)
-    t, cm1, cm2 = a[:, 0], a[:, 1], a[:, 2]
+    # the bench clock rises at 0.25 T + k T and falls half a period later: read each phase's end
+    # 5 % of a period before the edge that closes it
+    ends = np.sort(np.concatenate([np.arange(0.2, a[-1, 0] / TCLK, 1.0),
+                                   np.arange(0.7, a[-1, 0] / TCLK, 1.0)])) * TCLK
+    t = ends
+    cm1, cm2 = np.interp(ends, a[:, 0], a[:, 1]), np.interp(ends, a[:, 0], a[:, 2])
     out = (np.abs(cm1 - vcm) > CM_WINDOW) | (np.abs(cm2 - vcm) > CM_WINDOW)
     if not out.any():
         raise RecordError("common modes never left the window: the supply ramp is missing")
@@ -54,6 +61,7 @@ def startup(run: Path) -> None:
     print(f"cm1_end_v = {cm1[-1]:.4f}")
     print(f"cm2_end_v = {cm2[-1]:.4f}")
     print(f"cycles = {t[last + 1] / TCLK:.2f}")
+    print(f"phase_ends_read = {len(t)}")
 
 
 def main() -> int:

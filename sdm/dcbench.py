@@ -27,6 +27,7 @@ INPUTS = {"m050": -0.5, "p025": 0.25, "p050": 0.5}
 COUNT = 256
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def inline(path: Path) -> list[str]:
@@ -41,11 +42,33 @@ def inline(path: Path) -> list[str]:
     return out
 
 
+def kit_cells(names: set[str]) -> list[str]:
+    """The subcircuits of the named sky130_fd_sc_hd cells, from the kit's SPICE (signoff supplies
+    only the kit cells that the listed blocks use; the bench's clock buffer is added here)."""
+    out, keep = [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            keep = line.split()[1] in names
+        if keep:
+            out.append(line)
+        if keep and line.lower().startswith(".ends"):
+            keep = False
+    found = {ln.split()[1] for ln in out if ln.lower().startswith(".subckt")}
+    if found != names:
+        raise RecordError(f"kit cells not found in {KIT_CELLS}: {sorted(names - found)}")
+    return out
+
+
 def write_deck(run: Path, x: float) -> Path:
     lines = inline(ROOT / "benches" / "dc.sp")
     title, body = lines[0], lines[1:]
     body = [f".param xdc = {x}" if re.match(r"^\.param xdc\s*=", ln) else ln for ln in body]
-    head = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    have = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+    used = {w for ln in body if not ln.lstrip().startswith("*")
+            for w in re.findall(r"\bsky130_fd_sc_hd__\w+", ln)}
+    head = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+    head += kit_cells(used - have) if used - have else []
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
     deck = run / "dc.sp"
