@@ -5,14 +5,16 @@
 *   up to +/-0.8 V differential.
 *   Reset (clk low): all four inner nodes precharged to vdd, so no decision is
 *   remembered (no hysteresis) and there is no static current in either state: the
-*   average supply current is the charge of these nodes and of the y/yb loads only
-*   (~0.1 pC a cycle, ~1 uA at 6.4 MHz, against a 10 uA budget).
+*   average supply current is the charge of these nodes and of the y/yb loads only:
+*   0.69 uA at tt with y toggling every cycle (benches/comp.sp), against a 10 uA budget.
+*   Offset (untrimmed, input pair Vth mismatch): sigma 5.5 mV over 20 samples at tt;
+*   decision 0.54-0.86 ns from the clock at 10 mV overdrive over the corners.
 *   Headroom at ss_cold, 1.7 V: input pair Vgs = 0.9 V at the start of evaluation
 *   (tail node at 0 V) against Vth ~0.65 V; the latch needs no standing current.
 .subckt comp vdd vss inp inn clk y yb
 
-* tail switch: 2/0.15, some 300 uA peak at tt while the x nodes discharge (fast, no
-* static current once the latch has resolved)
+* tail switch: 2/0.15, a strong pull for a sub-ns decision; it conducts only until the
+* x nodes have discharged (no static current once the latch has resolved)
 xm0  tail clk  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * input pair: 4/0.5 each, separate instances (own mismatch draws); WL = 2 um2 keeps the

@@ -13,11 +13,15 @@
 *   pair of chains, which matters in whole-modulator transients (review finding R9).
 *   Timing targets: t_d 0.5-1.5 ns; t_nov >= 1.5 ns at ff_cold, <= 4 ns at ss.
 *   The integration window (p2d high, p1 low) is T/2 - t_nov.
+*   benches/phases.sp, schematic, 80 fF loads: t_d 0.65-0.98 ns, t_nov 1.74-2.61 ns (least
+*   1.74 ns at ff_cold, most 2.59 ns at ss_hot; complements' gaps 1.71-2.51 ns), p2 window
+*   74.6 ns at tt; 10.4-14.9 uA with its loads over the four corners (10.8 uA at tt).
 *
 *   rst (integrators held) is cleared at once while rst_n is low and released on the first
 *   p1 FALL after rst_n rises, so it falls in the gap after a p1 and the first integration
 *   (next p2) starts from zero. One flop: if rst_n rises within its recovery window, the
-*   flop has the whole gap (>= 2 ns, some 40 of its time constants) to resolve before p2.
+*   flop has the whole gap (>= 1.7 ns at ff_cold) to settle before p2 rises; either
+*   outcome releases at a p1 fall (this one or the next).
 *   dout = y on p2's rise, held at 0 while rst is high (its flop is cleared by the
 *   release flop's Q, which rst_n pulls low at once).
 *
@@ -28,11 +32,11 @@
 
 * ---- delay line. dlygate4sd3 is 0.42 ns at tt, 0.30 ns at ff_cold, 0.33-0.39 ns at ss in
 *      the kit's netlist; dlygate4sd1 0.16 / 0.12 / 0.24 ns.
-* D1 = sd3 + sd3 + sd1: 1.0 ns at tt, 0.7 ns at ff_cold (t_d >= 0.5 ns with margin)
+* D1 = sd3 + sd3 + sd1: t_d 0.91-0.98 ns at tt, 0.65-0.67 ns at ff_cold (>= 0.5 ns)
 xl1  clk  vss vss vdd vdd l1   sky130_fd_sc_hd__dlygate4sd3_1
 xl2  l1   vss vss vdd vdd l2   sky130_fd_sc_hd__dlygate4sd3_1
 xl3  l2   vss vss vdd vdd d1   sky130_fd_sc_hd__dlygate4sd1_1
-* D2 = six sd3: 2.5 ns at tt, 1.8 ns at ff_cold (t_nov >= 1.5 ns), ~2.3 ns at ss (<= 4 ns)
+* D2 = six sd3: t_nov 2.46-2.61 ns at tt, 1.74-1.99 ns at ff_cold (>= 1.5), <= 2.6 ns at ss
 xl4  d1   vss vss vdd vdd l4   sky130_fd_sc_hd__dlygate4sd3_1
 xl5  l4   vss vss vdd vdd l5   sky130_fd_sc_hd__dlygate4sd3_1
 xl6  l5   vss vss vdd vdd l6   sky130_fd_sc_hd__dlygate4sd3_1

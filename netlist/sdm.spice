@@ -20,18 +20,18 @@ xdac1 vdd vss y yb vrefp vrefn dac1p dac1n dac
 xdac2 vdd vss y yb vrefp vrefn dac2p dac2n dac
 * est. wire loads: phase and decision nets run the length of the int1 array (~150 um of met1/met2,
 * ~0.1 fF/um) and the integrator outputs cross to the next stage (~60 um)
-cwp1 p1 vss 15f
-cwp1b p1b vss 15f
-cwp1d p1d vss 15f
-cwp1db p1db vss 15f
-cwp2 p2 vss 15f
-cwp2b p2b vss 15f
-cwp2d p2d vss 15f
-cwp2db p2db vss 15f
-cwy y vss 10f
-cwyb yb vss 10f
-cwv1p v1p vss 6f
-cwv1n v1n vss 6f
-cwv2p v2p vss 6f
-cwv2n v2n vss 6f
+cwp1 p1 vss 15f $ est. wire load
+cwp1b p1b vss 15f $ est. wire load
+cwp1d p1d vss 15f $ est. wire load
+cwp1db p1db vss 15f $ est. wire load
+cwp2 p2 vss 15f $ est. wire load
+cwp2b p2b vss 15f $ est. wire load
+cwp2d p2d vss 15f $ est. wire load
+cwp2db p2db vss 15f $ est. wire load
+cwy y vss 10f $ est. wire load
+cwyb yb vss 10f $ est. wire load
+cwv1p v1p vss 6f $ est. wire load
+cwv1n v1n vss 6f $ est. wire load
+cwv2p v2p vss 6f $ est. wire load
+cwv2n v2n vss 6f $ est. wire load
 .ends sdm

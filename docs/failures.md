@@ -23,12 +23,57 @@ the run that shows it. Runs are `signoff sim` runs of the schematic at the corne
    hot, leaving the PMOS cascode in triode at a 1.3 V output. Fix: diode W 1 -> 1.5 um (57.0 dB);
    W = 2 would leave only 0.18 V at ss_cold. Run: ota2_dc at ss_hot.
 
+## Integrator networks
+
+9. **Regular-Vt switches dead near vcm.** The first `ron` run at ss_cold, 1.7 V (a 1/1 um
+   regular-Vt TG) read 196 kohm near 0.85 V: both devices sit at threshold at -40 C. Fix: every
+   integrator and CMFB switch is an lvt TG with L = 0.5 um; the worst is now 24.7 kohm (1/1 um,
+   on 25 fF). Run: ron at ss_cold.
+10. **gres's int2 figures wrong under mismatch.** With +/- pulses and v1 assumed zero between them,
+    20 samples gave eps2 0.058-0.107 and c1 0.985-1.007 while gr held within 0.2 %. Cause: int1 is
+    open-loop in that bench, and its mismatch offset (mV a cycle) made v1 drift during int2's
+    decays. Fix: a least-squares fit of v2[n+1] = k v2[n] + c1 v1[n] + o2 on the v1 that int2
+    really sampled: eps2 0.0773-0.0777. Run: gres at tt, 20 samples.
+11. **ota1_settle read the step one cycle early** (0.164 V instead of 0.318 V), and after `reset`
+    the first run's measures were lost with their plot. Fix: the start value is read at the
+    right cycle and kept in `set` variables. Run: ota1_settle at tt.
+
+## Comparator, DAC and logic
+
+12. **Comparator systematic offset.** With the NAND SR latch driven straight from the StrongARM
+    outputs the nominal offset was 5.6 mV: the latch's held state loaded the two outputs
+    unequally. Fix: two inverters on each side; nominal offset 0.00 mV (0.03 mV resolution).
+    Run: comp at tt.
+13. **p1 -> p1d too short.** Two dlygate4sd3 gave 0.58 ns at ff_cold, 0.08 ns above the 0.5 ns
+    least. Fix: a dlygate4sd1 added (0.645 ns). Run: phases at ff_cold.
+14. **DAC pfet too weak.** 4/0.15 um gave 1.70 kohm at ss_cold. Fix: 7 um in two fingers
+    (0.98 kohm).
+15. **Logic too slow to simulate.** The first generator (cross-coupled NOR pair, 2 x (3 + 5) delay
+    cells, inv_4 drivers, a two-dfstp synchroniser; 326 MOSFETs) took 12.5 s for 400 ns alone and
+    about 90 % of a whole integrator bench's time. Fix: one delay line on clk with two taps and
+    one release flop (218 MOSFETs): 4.7 s. Benches of one block (gres, ota1_settle) drive the
+    phases from bench pulses with the logic's timing and 0.2 ns edges.
+16. **inv_2 phase drivers too weak.** 0.3/0.5 ns edges into 80 fF, 0.36 ns complement skew and
+    a 1.54 ns complement gap at ss_cold. Fix: inv_4 drivers (skew <= 0.235 ns, gaps >= 1.71 ns).
+    Run: phases at ss_cold.
+
 ## Benches
 
-7. **Parameters inside .control.** `{vcm}`, `{expr}` and `.param` names are not vectors in an
+17. **Parameters inside .control.** `{vcm}`, `{expr}` and `.param` names are not vectors in an
    ngspice control block ("vector tclk is not available", "unknown parameter on .tran"): the
    first dc run simulated nothing. Fix: literal times in the control blocks (dc, sine, startup).
-8. **The bench's clock buffer was missing in the dc command bench.** signoff's cell netlist for a
+18. **The bench's clock buffer was missing in the dc command bench.** signoff's cell netlist for a
    command bench holds only the kit cells that the listed blocks use; the bench's
    sky130_fd_sc_hd__buf_2 was unknown. Fix: sdm/dcbench.py adds any kit cell the deck uses from
    the kit's SPICE.
+19. **ngspice stall at a clock edge.** The phases bench stopped with "timestep too small" at
+   88.125 ns, the comp bench at 166.25 ns: a 10-20 ps max step landed just short of a pulse
+   breakpoint. Fix: literal pulse times and a 0.1 ns max step.
+20. **`>` and `<` inside `let`** are file redirections in ngspice's control language (a file `h`
+    appeared and rst_release_ok was undefined). Fix: `gt` and `lt`.
+21. **The dc bench timed out.** The first whole-modulator dc run at tt (default solver, 2 ns
+    max step, three runs beside three helpers' runs) had not finished 302 clocks after the
+    bench's 30 minutes. Cause: the modulator costs several seconds a clock (the hd logic cells
+    are most of it). Fix: KLU solver and a 10 ns max step (1.7x on a 60-clock probe) and a
+    90-minute limit for dc: 302 clocks in 10.6 minutes at tt. The run-time budget of 1.2 s a
+    clock is still missed (see README).
