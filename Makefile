@@ -14,7 +14,7 @@ setup:
 
 # the README's test command: unit tests of the product scripts, then the sign-off of every
 # configuration in signoff/, then the list of what is still open
-check: test signoff pending
+check: test pending signoff
 
 test:
 	$(PYTHON) -m pytest -q
