@@ -19,8 +19,9 @@ gres: realised resonator coefficient g (signed), gr, c1, eps1, eps2 of int1 -> i
 *     eps1 = -((dA + dB) - (dC + dD)) / (sum of v1 over the + windows - over the - windows).
 *   g = -(dv1/dv2) c1, signed: a wrong crossing of Cg (or of Cs2) makes it negative.
 * Phases come from bench pulses (50 ohm, 0.2 ns edges) with the architecture's timing, td = 1 ns
-* (pX -> pXd) and t_nov = 2.5 ns: the logic block's hd-cell netlist costs ~12 s a cycle at tt
-* against ~1 s here, and g is set by charge ratios, not by the edges' timing.
+* (pX -> pXd) and t_nov = 2.5 ns: with the logic block's hd cells an integrator bench costs
+* several times as long (its first cut ~12 s a clock at tt, against ~1 s here), and g is set by
+* charge ratios, not by the edges' timing.
 .include ../netlist/int1.spice
 .include ../netlist/int2.spice
 .option reltol=1e-4
