@@ -33,16 +33,18 @@ wrappers int1, int2 and the top sdm only connect them). Benches are plain ngspic
 ## Results
 
 All figures are from the **schematic** (first-cut transistors with junction areas and estimated
-wire loads; nothing is drawn or extracted yet) and were made by `signoff sim signoff/sdm.toml
-BENCH --corner C` runs of this commit's netlists (the OTA rows by the same benches in a working
-configuration); the model column is the error budget's ideal loop (`make budget`), not a circuit.
-Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V -40 C.
+wire loads; nothing is drawn or extracted yet). They were made by `signoff run signoff/sdm.toml`
+(the CI run `make check`, on a clean clone of this commit, 50 minutes on 8 cores; signoff's
+spec/values.csv and the bench logs), except the OTA2 gain row, which is the design bench
+`ota2_dc` (`make design`). The model row is the error budget's ideal loop (`make budget`), not a
+circuit. Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V -40 C.
 
 | figure (bench) | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | resonator g, signed (gres) | 0.0118–0.0139 | 0.01280 | 0.01280 | 0.01279 | 0.01279 |
 | g over 20 mismatch samples at tt (gres) | 0.0118–0.0139 | 0.012781–0.012831 | | | |
 | eps2, damping of int2 (gres) | — (1/13 designed) | 0.0774 | 0.0774 | 0.0774 | 0.0775 |
+| eps1, leak of int1 (gres) | — | 6.0e-5 | 5.9e-5 | 6.2e-5 | 7.0e-5 |
 | OTA1 least gain over ±0.5 V (ota1_dc) | ≥ 50 dB | 69.0 | 68.9 | 67.8 | 67.9 |
 | OTA1 phase margin in its Φ2 network (ota1_ac) | ≥ 60° | 103.5 | 116.4 | 112.1 | 97.0 |
 | OTA1 settling error, 0.318 V step (ota1_settle) | ≤ 0.2 % | 3.1e-5 | 2.2e-4 | 6.3e-5 | 3.1e-5 |
@@ -51,7 +53,7 @@ Corners: tt 1.8 V 27 C; ss_cold 1.7 V -40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V -4
 | bitstream mean error at +0.5 FS, 256 decisions (dc) | ≤ 3 % FS | 0.78 | 1.56 | 0.78 | 0.78 |
 | bitstream mean error at −0.5 FS, 256 decisions (dc) | ≤ 3 % FS | 0.78 | 0.78 | 0.78 | 0.78 |
 | supply current while converting, IBIAS included (dc) | ≤ 250 uA at tt | 117.0 | 113.3 | 121.0 | 117.7 |
-| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | 8.7 | 6.7 | 8.2 | 8.2 |
+| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | 8.2 | 6.7 | 8.2 | 8.2 |
 | SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | 44.9 | | | |
 | comparator offset, sigma over 20 mismatch samples at tt (comp) | reported | 5.55 mV | | | |
 | peak SNDR, 65536 samples (model) | ≥ 45 dB | not built (ideal loop in the budget: 46.5 dB) | | | |
@@ -65,10 +67,13 @@ silent there); the budget's kT/C and OTA noise figures are estimates.
 
 **Run time (finding R9).** A whole-modulator transient costs about 1.8 s of CPU a clock at tt
 (the sine run: 1092 clocks in 32.2 CPU minutes, 36.6 minutes of wall time beside other runs;
-the dc run: 302 clocks in 10.6 minutes for each of its three parallel runs), against the plan's
-budget of 1.2 s a clock: **missed**. Most of the cost is the sky130_fd_sc_hd phase logic (218
-MOSFETs with slow delay-cell edges); KLU and a 10 ns largest step already took 1.7x off. CI runs
-the sine record at tt only, in about 40 minutes beside the other benches.
+the dc run: 302 clocks in 10.6 minutes for each of its three parallel runs; both `signoff sim`
+runs at tt beside other runs), against the plan's budget of 1.2 s a clock: **missed**, and listed
+in `signoff/pending`. Most of the cost is the sky130_fd_sc_hd phase logic (218 MOSFETs with slow
+delay-cell edges); KLU and a 10 ns largest step already took 1.7x off. In CI the sine record
+(tt only) is the longest run, 44 minutes beside the other benches; the whole of `make check`
+took 50 minutes on 8 cores (270 CPU minutes), over the 30-minute aim and under the 120-minute
+limit.
 
 ## Commands
 
