@@ -25,9 +25,9 @@
 *   dout = y on p2's rise, held at 0 while rst is high (its flop is cleared by the
 *   release flop's Q, which rst_n pulls low at once).
 *
-*   Loads assumed per phase output and per complement: ~80 fF of TG gates and wire
-*   (the caps helper gives the real figure; int1_caps alone puts 6-12 um of L = 0.5 um
-*   lvt gate on each phase); each phase output has an inv_4, rst/rstb an inv_2.
+*   Loads per phase output and per complement: sized for ~80 fF of TG gates and wire; the
+*   integrator networks and both OTAs' CMFB switches measured 24-48 fF a net at tt (charge
+*   per edge), plus 15 fF of wire in sdm; each phase output has an inv_4, rst/rstb an inv_2.
 .subckt logic vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout
 
 * ---- delay line. dlygate4sd3 is 0.42 ns at tt, 0.30 ns at ff_cold, 0.33-0.39 ns at ss in

@@ -72,7 +72,7 @@ the run that shows it. Runs are `signoff sim` runs of the schematic at the corne
 20. **`>` and `<` inside `let`** are file redirections in ngspice's control language (a file `h`
     appeared and rst_release_ok was undefined). Fix: `gt` and `lt`.
 21. **The dc bench timed out.** The first whole-modulator dc run at tt (default solver, 2 ns
-    max step, three runs beside three helpers' runs) had not finished 302 clocks after the
+    max step, three runs beside other simulations) had not finished 302 clocks after the
     bench's 30 minutes. Cause: the modulator costs several seconds a clock (the hd logic cells
     are most of it). Fix: KLU solver and a 10 ns max step (1.7x on a 60-clock probe) and a
     90-minute limit for dc: 302 clocks in 10.6 minutes at tt. The run-time budget of 1.2 s a
