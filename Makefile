@@ -12,8 +12,8 @@ all: check
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
-# the README's test command: unit tests of the product scripts, then the sign-off of every
-# configuration in signoff/, then the list of what is still open
+# the README's test command: unit tests of the product scripts, the list of what is still open,
+# then the sign-off of every configuration in signoff/ (the list prints even when signoff fails)
 check: test pending signoff
 
 test:
