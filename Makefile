@@ -40,9 +40,9 @@ design:
 	@set -e; for b in ron phases ota2_dc; do \
 	  for c in tt ss_cold ss_hot ff_cold; do signoff sim benches/design.toml $$b --corner $$c --samples 0; done; done
 
-# the error budget, written to docs/budget.md (generated)
+# the error budget, written to doc/budget.md (generated)
 budget:
-	$(PYTHON) budget/budget.py > docs/budget.md
+	$(PYTHON) budget/budget.py > doc/budget.md
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -3,6 +3,9 @@ comp: StrongARM comparator offset (bisection), decision time at 10 mV overdrive,
 * a side; y/yb load: the two dac cells of the modulator (with Cs1 and Cdac2 on their
 * outputs) and the dout flop's D pin. offset_mv: vd at which y flips, by 12-step
 * bisections over +/-60 mV (resolution 0.03 mV), from either previous decision.
+* rst_y_ok: with rstb low (modulator reset) and an input that decides y = 0, y is forced to 1
+* and yb to 0; rstb rises 0.5 ns after a p1 falls (as logic releases), y stays 1 through that
+* p2 and the next p1 decides y = 0 (review F3).
 .options reltol=1e-4
 vdd   vdd  0 {vdd}
 vddb  vddb 0 {vdd}
@@ -20,7 +23,11 @@ vdn   in1 cmi dc 0
 vsn   in2 in1 pulse(0 0 127n 1n 1n 155.25n 312.5n)
 rin   in2 inn 100
 
-xdut  vdd 0 inp inn clk y yb comp
+* rstb: high (converting) through 100 ohm with 0.2 ns edges; the reset test alters it
+vrb   rb0 0 pwl(0 {vdd} 2u {vdd})
+rrb   rb0 rstb 100
+
+xdut  vdd 0 inp inn clk rstb y yb comp
 
 * next stages: the int1 and int2 dac cells, references through 25 ohm, and the dout flop
 vrp   rp0 0 {vrefp}
@@ -37,7 +44,7 @@ xff   ckff y 0 0 vddb vddb qff sky130_fd_sc_hd__dfxtp_1
 vckff ckff 0 0
 
 .control
-save v(vdd) v(y) v(clk) v(d1p) v(vrefp) i(vdd)
+save v(vdd) v(y) v(yb) v(clk) v(d1p) v(vrefp) i(vdd)
 * --- offset: bisection on vd = v(inp) - v(inn), once from each previous decision: a
 *     first p1 with vd +/-150 mV sets y, the second p1 (166 ns) tests vd (y read at
 *     175 ns); offset_mv is the mean of the two trip points, hyst_mv their difference
@@ -124,5 +131,37 @@ echo "dac_settle_0p1pct_ns = $&dac_settle_0p1pct_ns"
 meas tran iavg avg i(vdd) from=156.25n to=937.5n
 let idd_ua = -iavg*1e6
 echo "idd_ua = $&idd_ua"
+* --- reset: rstb low until 0.5 ns after the p1 of cycle 2 falls (401.3 ns), input -150 mV
+*     (y = 0 if decided). Read y, yb at the end of cycle 1's p1 (236 ns, under reset), in
+*     cycle 2's p2 after the release (442 ns) and at the end of cycle 3's p1 (549 ns).
+alter vdp dc = -75m
+alter vdn dc = 75m
+alter @vsp[pulse] = [ 0 0 127n 1n 1n 155.25n 312.5n ]
+alter @vsn[pulse] = [ 0 0 127n 1n 1n 155.25n 312.5n ]
+let vh = v(vdd)[0]
+alter @vrb[pwl] = [ 0 0 401.3n 0 401.5n $&vh 2u $&vh ]
+tran 0.1n 560n
+let h = v(vdd)[0]/2
+meas tran yr1 find v(y) at=236n
+meas tran ybr1 find v(yb) at=236n
+meas tran yr2 find v(y) at=442n
+meas tran ybr2 find v(yb) at=442n
+meas tran yr3 find v(y) at=549n
+meas tran ybr3 find v(yb) at=549n
+let rst_y_ok = 0
+if yr1 gt h
+  if ybr1 lt h
+    if yr2 gt h
+      if ybr2 lt h
+        if yr3 lt h
+          if ybr3 gt h
+            let rst_y_ok = 1
+          end
+        end
+      end
+    end
+  end
+end
+echo "rst_y_ok = $&rst_y_ok"
 .endc
 .end

@@ -98,7 +98,7 @@ xint1 vdd vss xp xn d1p d1n w2p w2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 xint2 vdd vss v1p v1n d2p d2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
 * int2's loads in the loop: the comparator, and int1's Cg (one Cu a side, sampled in Phi1)
-xcomp vdd vss v2p v2n p1 yc ycb comp
+xcomp vdd vss v2p v2n p1 rstb yc ycb comp
 clv2p v2p vss 25f
 clv2n v2n vss 25f
 

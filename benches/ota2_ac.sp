@@ -42,7 +42,7 @@ vjn inn sump dc 0 ac -0.5
 lfp outp sump 1e12
 lfn outn sumn 1e12
 * comparator, its outputs loaded by the two DACs' TG gates and the dout flop (est. 10 fF each)
-xcmp vdd vss outp outn p1 cy cyb comp
+xcmp vdd vss outp outn p1 rstb cy cyb comp
 ccy cy 0 10f
 ccyb cyb 0 10f
 * int1's Cg on v2 in Phi1 (switch p1d, 1 Cu to vcm-level plate); open in Phi2

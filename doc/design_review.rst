@@ -1,11 +1,92 @@
+Design review
+=============
+
+The project's one review document: the review table (the design review of the plan, findings R1
+to R10, and the design review of the first cut, F1 to F4), each finding with the test or run in
+this project that answers it and its result; then the cases of the second review of the plan.
+
+Review table
+------------
+
+Figures are from the schematic (no block is drawn yet) or from the model where the row says so.
+Schematic figures of R rows' benches come from the CI run of ``signoff run signoff/sdm.toml``
+(``make check`` on a clean clone); those of the design benches ron, phases and ota2_dc, and eps2
+under mismatch, from ``signoff sim`` runs of the same netlists at the corners named. F rows name
+their own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 36 36
+
+   * - id
+     - finding
+     - test or run
+     - result
+   * - R1
+     - OTA2's gain gives almost no leakage; the leak formula was wrong
+     - ``budget/budget.py`` (model): the loop without and with the damping capacitor; the leak formula ε = ΣCin/(Cint·A) is the one it uses; ``gres`` prints eps2 of the built int2
+     - model (``make budget``, eight tone phases averaged since F2): 44.4 dB peak without Cd, 46.4 dB with Cd = Cint2/13, 46.2–46.5 dB for ε2 of 3–8 % at the peak amplitude; schematic: eps2 = ``gres`` eps2 = 0.0774 at tt, 0.0774–0.0775 at the four corners, 0.0773–0.0777 over 20 mismatch samples at tt
+   * - R2
+     - no bench gave the model its leakage
+     - ``gres`` prints eps1 and eps2 from ± presets (least-squares fit of the per-cycle decay)
+     - schematic: eps1 = 6.0e-5 at tt (5.9e-5 to 7.0e-5 at the corners); eps2 as in R1
+   * - R3
+     - g measured as a magnitude is blind to a crossing slip
+     - ``gres`` prints g signed, g = −(Δv1/Δv2step)·(Δv2/Δv1step); the planted fault ``cg_uncrossed`` (tests/faults/cg_uncrossed.patch) must fail ``spec:g_corners``
+     - schematic: g = +0.01280 at tt, +0.01279 to +0.01280 at the four corners, +0.012781 to +0.012831 over 20 mismatch samples (limits 0.0118–0.0139); with the fault g is negative (g = −0.0128 at all four corners, so ``spec:g_corners`` fails under the fault (signoff faults check))
+   * - R4
+     - the g budget left out OTA2's gain error on c1
+     - ``ota2_dc`` (design bench, gain over ±0.8 V) and c1 from ``gres``
+     - schematic: ``ota2_dc`` least gain over ±0.8 V: 63.9 / 63.3 / 57.0 / 63.9 dB at tt / ss_cold / ss_hot / ff_cold (≥ 50 dB); c1 = 0.9980–0.9988 from ``gres``
+   * - R5
+     - no reset
+     - rst_n in logic: a TG across each Cint, dout flop cleared, phases keep running, release by one flop (sky130_fd_sc_hd__dfrtp_1, cleared by rst_n) clocked on p1's fall; ``phases`` prints ``rst_release_ok``; ``dc`` and ``sine`` count decisions from the release (they print ``t_release_ns``)
+     - schematic: ``phases``: rst_release_ok = 1 at all four corners, rst falls 0.25–0.48 ns after p1 falls; ``dc``: release at 4805 ns at every corner, 256 decisions counted from it
+   * - R6
+     - start-up bench's ramp and origin
+     - ``startup``: 1 µs ramp of vdd with references, vcm, input CM and ibias, clock running, rst_n at cycle 40, counted from the ramp's start, judged at the end of each phase
+     - schematic: 8.2 / 6.7 / 8.2 / 8.2 clocks at tt / ss_cold / ss_hot / ff_cold (limit 64; CMFB sized for ≤ 30)
+   * - R7
+     - TG switches at vcm sit at threshold at ss_cold, 1.7 V
+     - all integrator and CMFB switches are lvt TGs with L = 0.5 µm; ``ron`` sweeps each switch size over 0.4–1.4 V at every corner, results beside the devices in int1_caps and int2_caps
+     - schematic, ss_cold: worst 24.7 kΩ (1/1 µm, vcm switches of 25 fF caps), 3.8 kΩ (6/6 µm, summing node); a regular-Vt TG measured 196 kΩ there
+   * - R8
+     - holding cmfb at a transient's value leaves the operating point undefined
+     - ``ota1_dc``, ``ota1_ac``, ``ota2_ac``, ``ota2_dc`` bisect the held cmfb level (30 steps) until the output CM is vcm ± 10 mV at each output level, print it, and quit with an error when not reached (checked with a forced miss)
+     - schematic: CM within 0.004 mV of vcm at every corner
+   * - R9
+     - no run-time budget
+     - the whole-modulator transient's seconds per clock at tt, measured on the dc and sine runs
+     - about 1.8 s of CPU a clock at tt (sine: 1092 clocks in 32.2 CPU minutes): over the 1.2 s budget, listed in signoff/pending; the dc bench runs its three inputs in parallel and the sine run is one record at tt
+   * - R10
+     - the settling bench's step was smaller than the loop's
+     - ``budget/budget.py`` (model) gives the largest Δv1 at the peak-SNDR amplitude; ``ota1_settle`` steps at least 1.1 times that
+     - model (``make budget``, since F2): largest Δv1 0.273 V → bench step ≥ 0.300 V; schematic: ``ota1_settle`` steps 0.318 V, error 3.1e-5 / 2.2e-4 / 6.3e-5 / 3.1e-5 % at tt / ss_cold / ss_hot / ff_cold (limit 0.2 %)
+   * - F1
+     - the SNDR script leaves in-band noise out: at bin 5 of 1024 it dropped bins 0–7, 8 of the 33 in-band bins
+     - ``sdm/spectrum.py`` counts every in-band bin, the DC lobe (bins 0–1) and the tone ± 1 at their neighbours' density; ``tests/test_spectrum.py``: a two-level record of a tone plus white noise of known power (each decision +1 with probability (1 + x)/2), expected SNDR computed analytically, at the sine bench's size (1024, bin 5, 400 seeds averaged) and at 65536 (bin 331); the sine bench at tt; the ideal loop over eight tone phases (``make budget``, section 5)
+     - test: 6.39 dB against 6.49 dB expected (tolerance 0.25 dB; the old script read 7.67 dB, half the noise would read 9.5 dB): passes; on the ideal loop the old script read 0.38 dB above a count of every bin but DC 0–1 and the tone ± 1 (64 phases). Schematic, ``signoff sim signoff/sdm.toml sine --corner tt --samples 0``: sndr_db = 42.12 dB (limit 40 dB; bias, ota1 and int1_caps as they stood while being drawn, int1_caps without its estimated wire capacitors); the script before F1 reads 43.06 dB on the same record; the ideal loop from the same reset state and tone phase 44.8 dB. Model: a 1024-decision record's SNDR moves from 43.6 to 47.3 dB with the tone's phase, so the sine row is a coarse check and the model carries SNDR (README)
+   * - F2
+     - the error budget's combined row is not the worst case, and its method is noisier than the margin it judges
+     - ``budget/budget.py`` (``make budget``, ``doc/budget.md``; model arithmetic): every SNDR averaged over eight tone phases; each error's in-band power against the nominal run on the same inputs; every error at its worse end together, g inside 0.0118–0.0139 (gain and settling errors included) and both ends of g and ε2 in every pairing; the 45 dB row at each corner with the schematic's error sizes (README table's CI run, ``ota2_dc`` design bench; mismatch ends and comparator offset from tt's 20 samples, applied at every corner)
+     - model: combined worst case 45.36 dB at −2.5 dBFS (g 0.0139, ε2 0.0844), margin +0.36 dB: holds; at the corners with schematic figures 45.73 / 45.93 / 45.90 / 45.77 dB at tt / ss_cold / ss_hot / ff_cold, margins +0.73 / +0.93 / +0.90 / +0.77 dB: holds at every corner. The method's resolution is 78.8 dB under the signal
+   * - F3
+     - reset leaves the first decision undefined: the comparator decides on OTA2's offset under rst, and the loop equations took sign(0), one decision out of step with the records
+     - ``comp`` takes rstb: a series nfet cuts the StrongARM's tail and a third NAND input forces the SR latch to y = 1 while rstb is low (every instance updated: sdm, and the comp, gres, ota1_settle and ota2_ac benches); ``sdm/loop.py`` starts from v1 = v2 = 0 with y[0] = +1; ``sdm/record.py`` reads that forced decision as decision 0 at t_release + 0.5 T and fails a record in which it is not +1; ``tests/test_record.py`` builds wrdata records from the loop's bits with the logic's fastest and slowest timing and reads them back; ``comp``, ``dc`` and ``startup`` at tt
+     - test: record.py gives loop.py's bits (dc and sine records, both timings), refuses a record without the forced decision, a truncated one and one without release; the previous reader fails it. Schematic at tt: ``comp`` rst_y_ok = 1 (y forced high, yb low with an input that decides y = 0; y kept through the release's p2; next p1 decides), offset 0.00 mV nominal, decision 0.56 / 0.70 ns (rise / fall) at 10 mV, 0.74 uA; ``comp`` at ss_cold, ss_hot and ff_cold: rst_y_ok = 1, decision 0.46–0.90 ns over the four corners (0.54–0.86 ns before the tail cut); ``dc``: err_pos 1.562 %, err_neg 1.562 % FS, idd 117.08 uA, the three bitstream means (−0.48438, +0.24219, +0.48438) equal to the ideal loop's from the same reset state, the first 19 / 7 / 34 decisions identical; ``startup``: 8.2 clocks
+   * - F4
+     - two document folders, doc and docs; R5 named a two-flop synchroniser where logic has one flop
+     - one folder, ``doc/``: the budget, the failure notes and the plots moved there, the review table joined to the cases in this document; every path updated (README, Makefile, ``sdm/plot_spectrum.py``, ``budget/budget.py``); R5 corrected
+     - a recursive grep for the old folder's path (docs and a slash, .git left out) finds nothing; ``python3 -m pytest -q`` passes
+
 Second review of the plan
-=========================
+-------------------------
 
 Cases found by reading the plan and the specification, without simulation. Each case that held
 for the plan is entered here, briefly, with what this project did about it.
 
 Case 1: the SNDR tones put the third harmonic out of band
-----------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Both tones of the plan (bin 701 of 65536 for the model, bin 11 of 1024 for the transistor sine
 record, about 68.5 kHz) put the third harmonic at about 206 kHz, just above the 200 kHz band, so
@@ -18,7 +99,7 @@ and 5th harmonics (93.75 and 156.25 kHz) are in band and counted. The error budg
 description in ``signoff/pending`` carries the rule that its tone is bin 331 of 65536.
 
 Case 2: nothing checks the non-overlap of the routed clock generator
---------------------------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gaps come from delay cells in ``logic``, which will also go through the stock OpenROAD flow;
 the flow may remove, resize or add buffers on the phase paths, and setup or hold slack does not

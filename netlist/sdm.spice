@@ -14,7 +14,7 @@ xint1 vdd vss xp xn dac1p dac1n v2p v2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int1
 xint2 vdd vss v1p v1n dac2p dac2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
-xcomp vdd vss v2p v2n p1 y yb comp
+xcomp vdd vss v2p v2n p1 rstb y yb comp
 * one reference multiplexer per integrator, so that neither loads the other's reference charge
 xdac1 vdd vss y yb vrefp vrefn dac1p dac1n dac
 xdac2 vdd vss y yb vrefp vrefn dac2p dac2n dac

@@ -2,10 +2,14 @@
 
     v1[n+1] = (1 - eps1) v1[n] + b1 (x[n] - y[n]) - gr v2[n]
     v2[n+1] = (1 - eps2) v2[n] + c1 v1[n] - b2 y[n]
-    y[n]    = sign(v2[n] - vos)
+    y[n]    = sign(v2[n] - vos)            for n >= 1;  y[0] = y_rst
 
 x and y are in units of full scale (1.0 V differential); v1 and v2 are in volts differential
-referred to a 1.0 V reference, so they read directly as volts. Used by the error budget and by
+referred to a 1.0 V reference, so they read directly as volts. The loop starts as the circuit
+leaves reset: v1 = v2 = 0 (the reset switches short both Cint) and the first decision y[0] = +1,
+the state that rstb forces on the comparator's SR latch; it drives both DACs in the first Phi2
+after release and is the first decision that dout registers (sdm/record.py reads it as decision
+0; review F3). Used by the error budget and by
 the tests of the SNDR script; the Verilator model (later) carries the same equations.
 """
 
@@ -25,6 +29,7 @@ class Loop:
     vos: float = 0.0             # comparator offset, volts differential
     clip1: float = 0.9           # OTA output limits, volts differential (overload only)
     clip2: float = 1.3
+    y_rst: float = 1.0           # first decision: the comparator's latch forced by rstb
 
     @property
     def g(self) -> float:
@@ -41,7 +46,7 @@ class Loop:
         b1, gr, c1, b2, vos = self.b1, self.gr, self.c1, self.b2, self.vos
         c1lim, c2lim = self.clip1, self.clip2
         for i in range(n):
-            yi = 1.0 if v2 > vos else -1.0
+            yi = self.y_rst if i == 0 else (1.0 if v2 > vos else -1.0)
             y[i], s1[i], s2[i] = yi, v1, v2
             v1, v2 = (a1 * v1 + b1 * (x[i] - yi) - gr * v2,
                       a2 * v2 + c1 * v1 - b2 * yi)

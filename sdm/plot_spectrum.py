@@ -1,6 +1,6 @@
 """Plot the spectrum of the transistor sine record (the sine bench's sine.txt) as a small PNG.
 
-    python3 sdm/plot_spectrum.py build/signoff/sdm.sim.sine/spec/sine/tt/sine.txt docs/img/sine_tt_spectrum.png
+    python3 sdm/plot_spectrum.py build/signoff/sdm.sim.sine/spec/sine/tt/sine.txt doc/img/sine_tt_spectrum.png
 
 Reads the record as the sine bench's post script does (1024 decisions after 32, from the
 release), applies a Hann window and plots the spectrum in dBFS up to 800 kHz with the 200 kHz

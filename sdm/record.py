@@ -1,10 +1,15 @@
 """Decisions from a whole-modulator transient: reads the ngspice wrdata file that the dc and sine
 decks write (columns: time dout time rst) and returns the bitstream.
 
-The logic releases the integrators (rst falls) at the end of a p1; the first decision after release
-is made in the next p1 and registered on dout at the following p2 rise, where it stays until the
-next p2 rise. Decision j is therefore read at t_release + 1.5 T + j T, a clock rise, where dout is
-steady. A record without a release, or one that ends before the last decision, is an error.
+The logic releases the integrators (rst falls) at the end of a p1. Decision 0 is the one that the
+comparator's latch holds under reset (y = +1, forced by rstb): it drives both DACs in the first p2
+after release and dout registers it on that p2's rise, about 3 ns after the release. Decision j
+is registered on the j-th p2 rise after it and held for a clock, so it is read at
+t_release + 0.5 T + j T, a clock rise, midway between p2 rises, where dout is steady. These are
+the decisions y[0], y[1], ... of sdm/loop.py, which starts from the same reset state
+(tests/test_record.py). A record without a release, one that ends before the last decision, or
+one whose decision 0 is not the forced +1 (reading instants a clock off, or a comparator that was
+not reset) is an error.
 """
 
 import numpy as np
@@ -12,6 +17,7 @@ import numpy as np
 from sdm.spectrum import RecordError
 
 TCLK = 1 / 6.4e6
+Y_RST = 1.0         # decision 0: the comparator's latch under reset
 
 
 def load_wrdata(path, nvec: int) -> np.ndarray:
@@ -36,16 +42,20 @@ def release_time(t, rst, vdd: float) -> float:
 
 
 def decisions(path, vdd: float, count: int, skip: int = 0, tclk: float = TCLK):
-    """The count decisions (+1/-1) after the first skip ones that follow the release, and the times
-    they were read at."""
+    """Decisions skip .. skip + count - 1 after the release (+1/-1; decision 0 is the forced one),
+    the times they were read at and the release time."""
     a = load_wrdata(path, 2)
     t, dout, rst = a[:, 0], a[:, 1], a[:, 2]
     t_rel = release_time(t, rst, vdd)
-    ts = t_rel + 1.5 * tclk + (skip + np.arange(count)) * tclk
+    ts = t_rel + 0.5 * tclk + np.concatenate([[0], skip + np.arange(count)]) * tclk
     if ts[-1] > t[-1]:
-        raise RecordError(f"record ends at {t[-1] * 1e6:.2f} us, before decision {skip + count} "
+        raise RecordError(f"record ends at {t[-1] * 1e6:.2f} us, before decision {skip + count - 1} "
                           f"({ts[-1] * 1e6:.2f} us): truncated")
     v = np.interp(ts, t, dout)
     if np.any(np.abs(v - vdd / 2) < 0.3 * vdd):
         raise RecordError("dout is between levels at a read instant: the register or timing is wrong")
-    return np.where(v > vdd / 2, 1.0, -1.0), ts, t_rel
+    bits = np.where(v > vdd / 2, 1.0, -1.0)
+    if bits[0] != Y_RST:
+        raise RecordError(f"decision 0 after the release is {bits[0]:+.0f}, not the reset's {Y_RST:+.0f}: "
+                          "the reading instants are a clock off or the comparator was not reset")
+    return bits[1:], ts[1:], t_rel

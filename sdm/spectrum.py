@@ -1,9 +1,15 @@
 """SNDR and mean of a modulator bitstream: the product's measurement scripts.
 
-sndr_db(bits, fs, band, tone_bin) takes a record of decisions (+1/-1, or 1/0), applies a Hann
-window, and returns the in-band signal-to-noise-and-distortion ratio in dB: signal = the tone's
-bin and its two neighbours on each side (Hann main lobe plus margin); noise and distortion =
-every other bin from bin 3 (above the window's DC lobe) to the band edge.
+inband_powers(bits, fs, band, tone_bin) takes a record of decisions (+1/-1, or 1/0), applies a
+periodic Hann window and returns the in-band signal and noise-and-distortion powers (units of
+FS^2: a full-scale sine is 0.5); sndr_db(...) returns their ratio in dB, the in-band
+signal-to-noise-and-distortion ratio. The band is bins 0 to band_bin = floor(band / fs * n).
+Signal = the tone's bin and one neighbour on each side (a coherent tone under a periodic Hann
+window leaks into no other bin). Noise and distortion = every other in-band bin, with the
+window's DC lobe (bins 0 and 1) and the tone's three bins counted at their neighbours' density:
+bins 0-1 at the mean of bins 2-3, the tone's three at the mean of bins tone - 2 and tone + 2.
+Nothing in band is left out (review F1: leaving bins 0-7 out at bin 5 of 1024 read 0.4 dB high
+on the ideal loop).
 
 mean_fs(bits) returns the bitstream mean in units of full scale (+1 = +FS).
 
@@ -20,8 +26,8 @@ class RecordError(ValueError):
     """A bitstream that can't be judged."""
 
 
-SIGNAL_HALF_WIDTH = 2      # bins either side of the tone counted as signal
-DC_BINS = 3                # bins 0..2 are the window's DC lobe
+SIGNAL_HALF_WIDTH = 1      # bins either side of the tone counted as signal (Hann main lobe)
+DC_BINS = 2                # bins 0..1 are the window's DC lobe
 
 
 def as_bits(record) -> np.ndarray:
@@ -47,28 +53,34 @@ def mean_fs(record, expect_len: int | None = None) -> float:
     return float(b.mean())
 
 
-def sndr_db(record, fs: float, band: float, tone_bin: int,
-            expect_len: int | None = None, reference=None) -> float:
-    """In-band SNDR in dB of a Hann-windowed record with a tone at tone_bin. With reference (the
-    input sine, one sample a decision), a tone of reversed sign is refused."""
+def inband_powers(record, fs: float, band: float, tone_bin: int,
+                  expect_len: int | None = None, reference=None) -> tuple[float, float]:
+    """In-band signal and noise-and-distortion powers (FS^2) of a Hann-windowed record with a tone
+    at tone_bin. With reference (the input sine, one sample a decision), a tone of reversed sign
+    is refused."""
     b = as_bits(record)
     n = b.size
     if expect_len is not None and n != expect_len:
         raise RecordError(f"record has {n} decisions, {expect_len} expected (truncated?)")
     band_bin = int(np.floor(band / fs * n))
-    if band_bin <= DC_BINS + 2 * SIGNAL_HALF_WIDTH + 2:
+    if band_bin < 2 * DC_BINS + 2 * SIGNAL_HALF_WIDTH + 3:
         raise RecordError(f"record of {n} decisions is too short for a {band:g} Hz band")
-    if not DC_BINS + SIGNAL_HALF_WIDTH <= tone_bin <= band_bin - SIGNAL_HALF_WIDTH:
-        raise RecordError(f"tone bin {tone_bin} lies outside the band (bins {DC_BINS}..{band_bin})")
-    w = np.hanning(n)
+    # the tone's lobe must clear the DC lobe and the bins that fill it (0..2 DC_BINS - 1)
+    lo_ok, hi_ok = 2 * DC_BINS + SIGNAL_HALF_WIDTH, band_bin - SIGNAL_HALF_WIDTH - 1
+    if not lo_ok <= tone_bin <= hi_ok:
+        raise RecordError(f"tone bin {tone_bin} lies outside the band's usable bins ({lo_ok}..{hi_ok})")
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)    # periodic Hann: sum(w^2) = 3 n / 8
     spec = np.abs(np.fft.rfft((b - b.mean()) * w)) ** 2
-    inband = spec[DC_BINS:band_bin + 1]
+    inband = spec[:band_bin + 1].copy()
     sig_lo, sig_hi = tone_bin - SIGNAL_HALF_WIDTH, tone_bin + SIGNAL_HALF_WIDTH
     signal = spec[sig_lo:sig_hi + 1].sum()
-    noise = inband.sum() - signal
-    peak_bin = DC_BINS + int(np.argmax(inband))
+    peak_bin = DC_BINS + int(np.argmax(inband[DC_BINS:]))
     if not sig_lo <= peak_bin <= sig_hi:
         raise RecordError(f"largest in-band line is at bin {peak_bin}, not at the tone (bin {tone_bin})")
+    # excluded bins at their neighbours' density
+    inband[:DC_BINS] = inband[DC_BINS:2 * DC_BINS].mean()
+    inband[sig_lo:sig_hi + 1] = 0.5 * (inband[sig_lo - 1] + inband[sig_hi + 1])
+    noise = inband.sum()
     if noise <= 0:
         raise RecordError("no in-band noise: the record is not a modulator's")
     if reference is not None:
@@ -77,6 +89,14 @@ def sndr_db(record, fs: float, band: float, tone_bin: int,
             raise RecordError(f"reference has {ref.size} samples, record {n}")
         if np.dot(b - b.mean(), (ref - ref.mean()) * w) <= 0:
             raise RecordError("the tone is reversed against the input: the loop's sign is wrong")
+    scale = 16.0 / (3.0 * n * n)   # one-sided periodogram to power: 2 / (n sum(w^2))
+    return float(signal * scale), float(noise * scale)
+
+
+def sndr_db(record, fs: float, band: float, tone_bin: int,
+            expect_len: int | None = None, reference=None) -> float:
+    """In-band SNDR in dB of a Hann-windowed record with a tone at tone_bin (see inband_powers)."""
+    signal, noise = inband_powers(record, fs, band, tone_bin, expect_len, reference)
     return float(10 * np.log10(signal / noise))
 
 

@@ -87,3 +87,39 @@ def test_too_short_for_band_fails():
 def test_other_levels_fail():
     with pytest.raises(RecordError, match="levels"):
         mean_fs([1, -1, 0.5])
+
+
+def coin_record(amp, n, tone_bin, rng):
+    """A two-level record of a tone plus white noise of known power: each decision is +1 with
+    probability (1 + x)/2, x = amp sin(2 pi tone_bin k / n). Its mean is x, and its error y - x
+    is white (independent decisions) with mean power 1 - amp^2/2."""
+    x = amp * np.sin(2 * np.pi * tone_bin * np.arange(n) / n)
+    return np.where(rng.random(n) < (1 + x) / 2, 1.0, -1.0), x
+
+
+def expected_sndr_db(amp, n, band_bin):
+    # signal amp^2/2 against white noise of power 1 - amp^2/2 spread evenly over n/2 bins, of
+    # which the band holds band_bin + 1 (bins 0..band_bin, as sndr_db counts them)
+    return 10 * np.log10((amp ** 2 / 2) / ((1 - amp ** 2 / 2) * (band_bin + 1) / (n / 2)))
+
+
+def test_tone_plus_white_noise_at_the_sine_bench_size():
+    # the sine bench's record: 1024 decisions, tone at bin 5, band bin 32. Noise-to-signal is
+    # averaged (linear) over 400 seeds; its scatter is then about 0.05 dB. A script that lost the
+    # noise of the excluded bins (5 of 33) would read 0.7 dB high, one that lost half the noise
+    # 3.0 dB high: both fail the 0.25 dB tolerance.
+    amp, n, k = 10 ** (-3.5 / 20), 1024, 5
+    rng = np.random.default_rng(1)
+    ns = [10 ** (-sndr_db(*coin_record(amp, n, k, rng)[:1], FS, 200e3, k) / 10) for _ in range(400)]
+    got = -10 * np.log10(np.mean(ns))
+    assert got == pytest.approx(expected_sndr_db(amp, n, 32), abs=0.25)
+
+
+def test_tone_plus_white_noise_long_record():
+    # 65536 decisions, tone at bin 331 (the budget's), band bin 2048: one record, scatter ~0.1 dB
+    amp, n, k = 10 ** (-6 / 20), 65536, 331
+    rec, x = coin_record(amp, n, k, np.random.default_rng(2))
+    s = sndr_db(rec, FS, 200e3, k, expect_len=n, reference=x)
+    assert s == pytest.approx(expected_sndr_db(amp, n, 2048), abs=0.3)
+    with pytest.raises(RecordError, match="reversed"):
+        sndr_db(-rec, FS, 200e3, k, reference=x)

@@ -4,7 +4,8 @@ with this generator; rerun with `python3 tests/cases/make_cases.py`).
 square_k16.txt   4096 decisions, a +/-1 square wave at bin 16: its lines are the odd harmonics
                  with amplitudes 4/(n pi), so with a band edge at bin 100 (harmonics 3 and 5 in band)
                  SNDR = 10 log10(1 / (1/9 + 1/25)) = 8.206 dB, and at bin 60 (3rd only) 9.542 dB.
-dc_half.txt      256 decisions of the ideal loop (sdm/loop.py) at x = +0.5 FS from reset.
+dc_half.txt      256 decisions of the ideal loop (sdm/loop.py) at x = +0.5 FS from reset (first
+                 decision the comparator's reset state, +1).
 sdm_tone.txt     8192 decisions of the ideal loop with a -3 dBFS tone at bin 41 (bin 11 of 8192 is
                  too close to DC); ngspice wrdata format ('time value' a line), as the benches write.
 truncated.txt    sdm_tone.txt cut after 5000 decisions, its last line broken.

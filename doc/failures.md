@@ -57,7 +57,7 @@ the run that shows it. Runs are `signoff sim` runs of the schematic at the corne
     a 1.54 ns complement gap at ss_cold. Fix: inv_4 drivers (skew <= 0.235 ns, gaps >= 1.71 ns).
     Run: phases at ss_cold.
 
-## Benches
+## Benches and scripts
 
 17. **Parameters inside .control.** `{vcm}`, `{expr}` and `.param` names are not vectors in an
    ngspice control block ("vector tclk is not available", "unknown parameter on .tran"): the
@@ -77,3 +77,28 @@ the run that shows it. Runs are `signoff sim` runs of the schematic at the corne
     are most of it). Fix: KLU solver and a 10 ns max step (1.7x on a 60-clock probe) and a
     90-minute limit for dc: 302 clocks in 10.6 minutes at tt. The run-time budget of 1.2 s a
     clock is still missed (see README).
+22. **The SNDR script left in-band noise out** (review F1). With the tone at bin 5 of 1024 it
+    dropped bins 0-2 and the tone +/- 2, 8 of the 33 in-band bins, where this NTF's noise is
+    high: on the ideal loop it read 0.38 dB above a count of every bin but DC 0-1 and the tone
+    +/- 1 (mean over 64 phases). Fix: sdm/spectrum.py counts every in-band bin and gives the
+    DC lobe and the tone's three bins their neighbours' density; tests/test_spectrum.py holds it
+    to a tone plus white noise of known power (the old script read 1.2 dB high there).
+23. **The error budget's combined row was not the worst case** (review F2): eps2 at the end that
+    helps, g below the locked window, and error powers from differences of single-run peak
+    SNDRs whose run-to-run scatter (0.2 dB at 65536 samples) was the size of the margin. Fix:
+    budget/budget.py averages every SNDR over eight tone phases, takes each error's in-band power
+    against the nominal run on the same inputs, runs every pairing of g's and eps2's ends with
+    every other error at its worse end, and judges the 45 dB row at each corner.
+
+## Comparator and reset
+
+24. **Reset left the first decision undefined** (review F3). Under rst the StrongARM kept
+    deciding on v2 = OTA2's offset, and that decision drove both DACs in the first Phi2 after
+    release; the loop equations took sign(0) there, and the records were read from the next
+    decision, so model and transistors could start one decision apart (up to 0.78 % FS of the
+    1.5 % agreement limit). Fix: comp takes rstb: a series nfet cuts the StrongARM's tail and a
+    third NAND input forces the SR latch to y = 1 while rstb is low; sdm/loop.py starts from
+    v1 = v2 = 0 with y[0] = +1; sdm/record.py reads that forced decision as decision 0 and fails
+    a record in which it is not +1 (tests/test_record.py). Runs: comp, rst_y_ok = 1 at all four
+    corners; dc at tt, each of the three bitstream means equal to the ideal loop's from the same
+    reset state.
