@@ -1,10 +1,12 @@
 # bafresonator_sdm: build, design runs and checks. `make check` is the test command of the README
 # and of CI; `make demo` runs the main job (the whole modulator at typical, bitstream mean and SNDR).
 PYTHON ?= python3
+# the kit tools' Python, which has the klayout module (set on this machine; this is its path)
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= sine
 
-.PHONY: all setup check test signoff pending demo sim design budget cases clean
+.PHONY: all setup check test layout layout-png signoff pending demo sim design budget cases clean
 
 all: check
 
@@ -13,13 +15,22 @@ setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
 # the README's test command: unit tests of the product scripts, the list of what is still open,
-# then the sign-off of every configuration in signoff/ (the list prints even when signoff fails)
-check: test pending signoff
+# then the drawn core's GDS and the sign-off of every configuration in signoff/ (the list prints
+# even when signoff fails)
+check: test pending layout signoff
 
 test:
 	$(PYTHON) -m pytest -q
 
-signoff:
+# the drawn core (bias, ota1, int1_caps and the top int1) from its klayout.db script, into build/gds
+layout:
+	$(PYTHON_EXE) layout/int1.py
+
+# the README's pictures of the drawn core (generated files, doc/img/int1_core.png, int1_caps.png)
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
+
+signoff: layout
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
@@ -28,11 +39,11 @@ pending:
 	@echo "== signoff/pending (unmet rows, parts not built yet)"; cat signoff/pending
 
 # the main job: the whole modulator on transistors at the typical corner, a -3.5 dBFS tone
-demo:
+demo: layout
 	signoff sim signoff/sdm.toml sine --corner tt
 
 # one bench at one corner while designing: make sim BENCH=gres CORNER=ss_cold
-sim:
+sim: layout
 	signoff sim signoff/sdm.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # design benches with no row (ron, phases, ota2_dc), at every corner

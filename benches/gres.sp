@@ -5,7 +5,11 @@ gres: realised resonator coefficient g (signed), gr, c1, eps1, eps2 of int1 -> i
 *   v2[n+1] = (1 - eps2) v2[n] + c1 v1[n] + o2
 * o1, o2 are the per-cycle offsets (OTA offset, charge injection) under mismatch: int1's figures
 * come from + and - experiments, in which o1 cancels, and int2's from a fit that carries o2.
-* v[k] is read at the end of Phi1 of cycle k (both integrators hold then).
+* int2's v[k] are read at the end of Phi1 of cycle k (both integrators hold then: v1 as int2's
+* Cs2 samples it); int1's at the end of Phi2 of cycle k - 1, the same v1[k] once integrated, when
+* every bottom plate of int1 sits at its Phi2 level (x and v2 disconnected, DAC and Cg at vcm):
+* read in Phi1 instead, the extracted 0.8 fF fringe from Cs1's bottom plates onto the summing
+* node carries that cycle's x step into v1 and reads as +0.8 % of g (failure notes, drawn core).
 *   int2, cycles 9..19: x = +1, -1 FS in cycles 9, 10 make a one-cycle pulse v1[10] = +b1;
 *     x = -1, +1 in 14, 15 make v1[15] = -b1; between, v2 decays. v1[n] and v2[n] are read in
 *     cycles 9..19 and eps2, c1 are the least-squares fit of v2[n+1] = k v2[n] + c1 v1[n] + o2
@@ -109,9 +113,9 @@ let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
 let w2 = v(w2p) - v(w2n)
 let tc = 156.25e-9
-* v[k]: end of Phi1 of cycle k, tc/4 + (k + 0.45) tc
+* int1's v[k]: end of Phi2 of cycle k - 1, tc/4 + (k - 0.05) tc (w2 has taken cycle k's value)
 foreach k 21 23 25 29 31 33
-  let tm = tc/4 + ($k + 0.45)*tc
+  let tm = tc/4 + ($k - 0.05)*tc
   meas tran a1_$k find v1 at=$&tm
   meas tran aw_$k find w2 at=$&tm
 end

@@ -15,11 +15,13 @@
 * pin ibias and net vbn are one metal net: a metal-1 jumper (kit resistor, ~0.1 ohm) joins the two
 * port names
 R0 ibias vbn sky130_fd_pr__res_generic_m1 w=1 l=1
-* IBIAS diode: vbn = Vgs at 10 uA in one unit (1.25 uA/square, moderate inversion)
-XMN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* IBIAS diode: vbn = Vgs at 10 uA in one unit (1.25 uA/square, moderate inversion). MN0, MNB and MND
+* are drawn in one row of 2 um fingers (MN0 and MNB interdigitated ABBA by finger pairs, MND at
+* its end), hence nf=4 for MN0 and MNB
+XMN0 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 * vbp branch, 10 uA: a unit NMOS sink pulls from a unit PMOS with its cascode; the diode is taken at
 * the cascode's drain (low-voltage cascode mirror)
-XMNB vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMNB vbp vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMPB xb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * replica cascode at the OTA cascodes' density (0.31 uA/square): xb sits where the fold nodes sit
 XMPBC vbp vbpc xb vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

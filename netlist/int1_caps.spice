@@ -22,17 +22,29 @@
 * (2.3 k) = 4.4 kohm: tau 1.4 ns at ss_cold, against the 2 Ron Cs1 <= 6 ns limit.
 * Phi1 sampling: tb (<= 7.3 k) + tc (3.6 k) on 325 fF: tau 3.5 ns, 20 tau in the ~70 ns window.
 *
-* Strays (g error budget: <= 2 % of g, i.e. <= 0.5 fF of unintended charge path onto Cg):
-*  - top node tp: MIM top plates + junctions of the tc/td drains (~8 fF) + est. wire. It sits at vcm
-*    in Phi1 and at the virtual ground in Phi2: it carries no signal charge (parasitic-insensitive).
-*  - Cg bottom bgp: two ta junctions (~1 fF) + wire to substrate: driven by v2n or vcm, harmless.
-*  - summing node sump: OTA1 input gate (~40 fF), td and tr junctions (~10 fF), wire: lowers the
-*    feedback factor only (leak eps = sum C / (Cint1 A)).
-*  - the harmful one is direct coupling from the Cg bottom-plate wire (v2n-driven) or the x/dac
-*    wires onto sump: each 1 fF from a v2 wire moves charge like 4 % of Cg. Layout keeps those
-*    wires off the vss-shielded summing node; none is modelled here.
-* Measured (schematic, benches/gres.sp, int1 -> int2): gr = 0.012815 at tt (1/78 = 0.012821),
-* 0.012810..0.012815 over tt, ss_cold, ss_hot, ff_cold; eps1 = 6.0e-5 at tt.
+* Strays (g error budget: <= 2 % of g, i.e. <= 0.5 fF of unintended charge path onto Cg). Drawn in
+* layout/int1.py; this netlist holds no wire capacitors (the extraction brings them, and LVS
+* refuses ideal elements). Extracted (Magic, capacitance only), p side, fF:
+*  - top node tp: 28 to vss, 21 to sump, 1.1 to vcm: it sits at vcm in Phi1 and at the virtual
+*    ground in Phi2 (sump and tp are one node then), so these move no charge. 5.3 to outp acts as
+*    Cint1 in Phi2 (gres: -0.27 %).
+*  - sump: 21 to vss (feedback factor only), 1.6 to sumn, 0.35 to each of p2 and p2b (td's own
+*    gate lines, complementary).
+*  - every unit carries ~1.44 fF of its own met4 plate over its met3 plate beside the MIM (Cint1
+*    122 fF over 78 units), plus ~0.08 fF from its neighbours' top plates onto its bottom plate:
+*    the same in every unit, so the ratios stay (gres: -0.16 %).
+*  - driven nets onto sump / tp beyond that: bgp 0.08 / 0.02, v2n 0 / 0.003, bsp 0.84 / 0.03,
+*    xp and dacp 0 / 0.006. bsp-sump (Cs1's neighbour fringe) moves x into v1 in Phi1 and back out
+*    in Phi2: a feed-in of x to int2 of 0.28 % of b1, no change of g (gres reads int1 at the end of
+*    Phi2; read in Phi1 it took this as +0.84 % of gr). The gres post script prints these
+*    couplings from each run's extracted netlist (sdm/coupling.py).
+* Layout: 58 dummy units (ring) have both plates on vss, shorted devices that LVS drops, so they
+* are not listed here. td is drawn as 3 fingers of 2 um, tc and the tb pfet as 2 of 2 um (LVS
+* merges parallel fingers; one device each here).
+* Measured (benches/gres.sp, int1 -> int2): schematic gr = 0.012815 at tt (1/78 = 0.012821),
+* 0.012810..0.012815 over tt, ss_cold, ss_hot, ff_cold; eps1 = 5.6e-5 at tt. Extracted bias, ota1
+* and int1_caps (other blocks schematic), int1 read at the end of Phi2: g = 0.012722 at tt
+* (gr 0.012736). Corners and mismatch: README.
 * Phase-net gate load of this cell (both sides, all L = 0.5 um, lvt): p1 8 um n, p1b 8 um p,
 * p1d 6 um n, p1db 10 um p, p2 12 um n, p2b 12 um p, p2d 6 um n, p2db 10 um p, rst 4 um n,
 * rstb 4 um p (gate area W x 0.5 um; ~4 fF/um of W at full inversion).
@@ -88,17 +100,4 @@ xs4p_n sumn p2b tn vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 as=1.74 ad=1.74 ps=
 xsrn_n sumn rst  outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsrp_n sumn rstb outn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* ---- estimated wires ----------------------------------------------------------------------
-* est. wire load: summing node, array centre to the OTA input under the vss shield
-cwsp sump vss 4f
-* est. wire load
-cwsn sumn vss 4f
-* est. wire load: top-plate node to its switches
-cwtp tp vss 3f
-* est. wire load
-cwtn tn vss 3f
-* est. wire load: Cs1 bottom plate to its switches
-cwbp bsp vss 3f
-* est. wire load
-cwbn bsn vss 3f
 .ends int1_caps

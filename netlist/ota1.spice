@@ -24,9 +24,11 @@
 * tail: 3 bias units (unit W=8/L=1 at 10 uA, 4.2 um fingers) = 30 uA; L=1 for ro and matching
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 W=25 L=1 nf=6 ad=3.625 as=4.8333 pd=26.74 ps=35.6533
 * input pair, lvt: 15 uA each at 0.31 uA/square, weak inversion: gm/Id ~ 21 (gm 320 uS at tt);
-* gate area 12 um2 keeps the summing-node load ~ 60 fF (beta 0.84 -> 0.82)
-XM1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XM2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* gate area 12 um2 keeps the summing-node load ~ 60 fF (beta 0.84 -> 0.82). Drawn as 8 fingers of
+* 3 um each, interdigitated ABBAABBA by finger pairs: 3 um fingers put the two gate bars 4 um apart,
+* on the summing-node pins (y 20 and 24 of the floorplan).
+XM1 fn inp tail vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+XM2 fp inn tail vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 * fold current sources: 12 fingers of 3.9 um, the bias replica's finger (MPB, 4 um: 2.5 uA a finger)
 * -> 29.5 uA each; L=1 for output resistance under the cascode
 XMP3 fn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=46.8 L=1 nf=12 ad=6.786 as=7.917 pd=50.28 ps=58.66

@@ -102,3 +102,42 @@ the run that shows it. Runs are `signoff sim` runs of the schematic at the corne
     a record in which it is not +1 (tests/test_record.py). Runs: comp, rst_y_ok = 1 at all four
     corners; dc at tt, each of the three bitstream means equal to the ideal loop's from the same
     reset state.
+
+## Drawn core (layout/int1.py)
+
+Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pex) and
+`signoff sim` of gres and the OTA1 benches on the extracted leaves, at the corner named.
+
+25. **vdd shorted to vbpc in ota1.** LVS: "ports vdd and vbpc are shorted". Cause: the fold
+    sources' dummy gate heads were always drawn above their row, where they met the cascode row's
+    vbpc gate bar. Fix: a dummy's head goes on the side of its row's first gate bar. Run: ota1
+    lvs, match.
+26. **MIM spacing in the CMFB.** A 4.4 um grid of CMFB capacitors failed capm.2b and capm.2b_a
+    (KLayout) and capm.11 (Magic): bottom plates must be 1.2 um apart and from other met3, and
+    other met3 1.34 um from a capm. Fix: 5.0 um column pitch, met3 jogs 1.45 um below the
+    units, ota1 65 um wide so that the bias edge's met3 stays clear. Run: ota1 drc.
+27. **Wide-metal spacing at the shared edge.** Each leaf was clean alone, but the abutted top
+    failed m1.3ab and m3.3cd at the int1_caps | ota1 edge: the vss shields of both cells merged
+    into metal over 3 um wide, which needs 0.28 um (met1) and 0.4 um (met3) of space. Fix:
+    ota1's met1 shield starts 0.35 um and its met3 shield 0.4 um inside its edge. Run: drc of
+    the top int1 (KLayout deck and Magic), no violation.
+28. **Latch-up distance in ota1.** Magic's LU.2 flagged the last nMOS CMFB switch, over 15 um
+    from a substrate tap. Fix: a second p tap beside the nMOS switches. Run: ota1 drc.
+29. **via2 too near a capm (Magic only).** 46 capm.8 errors in int1_caps: a via2 0.12 um from a
+    capm passed the KLayout deck, but Magic grows each via2 by 0.04 um a side. Fix: bottom-plate
+    margin 0.45 um and site pitch 5.5 um, via2 0.15 um from the capm. Run: int1_caps drc.
+30. **Wide met4 in the dummy ring.** m4.5ab around the summing-node slots: the solid vss met4
+    ring is wide metal and needs 0.4 um; the slots left 0.35. Fix: slots 1.4 um wide. Run:
+    int1_caps drc.
+31. **One MIM too many in LVS.** Two dummy units had a floating top plate: the two
+    summing-node slots cut an island out of the met4 ring with no via3 on it. Fix: a via3 where
+    the two halves of the ring meet at the centre line. Run: lvs of the array alone.
+32. **gres reads Cs1's fringe onto the summing node as g.** The extracted array gave
+    gr = 0.012851 against 0.012801 for its schematic without wire loads (+0.39 %). Putting the
+    extracted capacitors back one group at a time showed the unit strays at -0.16 %, tp-outp
+    (5.3 fF) at -0.27 % and the 0.84 fF from Cs1's bottom plates (bsp) onto sump, the fringe of
+    neighbouring top plates, at +0.84 %: gres steps x at the end of Phi1 in the cycles it reads,
+    so that coupling carries the x step into v1. In the loop it is a feed-in of x of 0.28 % of
+    b1, not a change of g. Left as it is: g = 0.01285 stays 8 % under the window's upper edge
+    (0.0139). Run: gres at tt with only bsp-sump kept from the extracted netlist, gr 0.012922
+    against 0.012815.
