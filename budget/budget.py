@@ -5,9 +5,10 @@ Runs the ideal difference-equation loop of sdm/loop.py (65536 samples, Hann wind
   1. the peak SNDR of the double-delay loop without and with the damping capacitor Cd;
   2. each circuit error alone at the worse end of its range: its in-band power against a nominal
      run with the same inputs, and the SNDR it leaves;
-  3. the combined worst case: every error at its worse end together, g held at the locked
-     window's low end (0.0118), with kT/C and OTA noise added; its peak SNDR against 45 dB;
-  4. each corner (tt, ss_cold, ss_hot, ff_cold) with the error sizes of the schematic figures
+  3. the combined worst case: every error at its worse end together, g and eps2 at both ends of
+     their ranges (g inside the locked window 0.0118-0.0139) in every pairing, with kT/C and OTA
+     noise added; its peak SNDR against 45 dB;
+  4. each corner (tt, ss_cold, ss_hot, ff_cold) with the error sizes of the circuit figures
      (README table), and its margin to the 45 dB row;
   5. how far a 1024-decision record's SNDR (the sine bench's) moves with the tone's phase;
   6. the capacitor sizes and OTA currents that the netlists use.
@@ -43,22 +44,23 @@ CAPS = dict(Cint1=78, Cs1=12, Cg=1, Cint2=13, Cs2=13, Cdac2=4, Cd=1)
 CIN1 = (CAPS["Cs1"] + CAPS["Cg"]) / CAPS["Cint1"]
 CIN2 = (CAPS["Cs2"] + CAPS["Cdac2"] + CAPS["Cd"]) / CAPS["Cint2"]
 
-# Schematic figures at each corner (README results table: the CI run of `signoff run
-# signoff/sdm.toml` on the first-cut schematics, except OTA2's gain, from the design bench
-# ota2_dc, `make design`). c1 is gres's range (review R4); the comparator offset is the 20-sample
-# sigma at tt (comp), taken at 3 sigma and, for want of runs there, at the other corners too;
-# g's and eps2's mismatch ends are gres's 20 samples at tt (0.012781..0.012831 about 0.01280,
-# eps2 0.0773..0.0777 about 0.0774), applied at every corner.
+# Circuit figures at each corner (README results table: the CI run of `signoff run
+# signoff/sdm.toml` with bias, ota1 and int1_caps extracted from their layout and the other blocks
+# schematic, except OTA2's gain, from the design bench ota2_dc on the first-cut schematic, `make
+# design`). c1 is gres's worse end over the corners and 20 mismatch samples at tt (review R4); the
+# comparator offset is the 20-sample sigma at tt (comp), taken at 3 sigma and, for want of runs
+# there, at the other corners too; g's and eps2's mismatch ends are gres's 20 samples at tt
+# (0.012701..0.012736 about 0.012722, eps2 0.07726..0.07756 about 0.07737), applied at every corner.
 CORNERS = {   # name: (temperature C, g, eps1, eps2, OTA1 dB, OTA2 dB, settling error %)
-    "tt": (27, 0.01280, 6.0e-5, 0.0774, 69.0, 63.9, 3.1e-5),
-    "ss_cold": (-40, 0.01280, 5.9e-5, 0.0774, 68.9, 63.3, 2.2e-4),
-    "ss_hot": (85, 0.01279, 6.2e-5, 0.0774, 67.8, 57.0, 6.3e-5),
-    "ff_cold": (-40, 0.01279, 7.0e-5, 0.0775, 67.9, 63.9, 3.1e-5),
+    "tt": (27, 0.012722, 6.1e-5, 0.0774, 69.6, 63.9, 5.1e-4),
+    "ss_cold": (-40, 0.012735, 5.0e-5, 0.0773, 71.0, 63.3, 4.6e-3),
+    "ss_hot": (85, 0.012726, 6.2e-5, 0.0773, 68.4, 57.0, 4.4e-4),
+    "ff_cold": (-40, 0.012706, 6.9e-5, 0.0775, 68.6, 63.9, 9.5e-5),
 }
-C1_GRES = 0.9980                 # worse end of gres's c1, 0.9980..0.9988
-VOS_TT_3SIGMA = 3 * 5.55e-3      # comp: offset sigma 5.55 mV over 20 samples at tt
-G_MM_LOW = 0.012781 / 0.01280    # g's low mismatch end against its nominal, at tt
-EPS2_MM_HIGH = 0.0777 - 0.0774   # eps2's high mismatch end against its nominal, at tt
+C1_GRES = 0.9983                 # worse end of gres's c1, 0.9983..0.9996
+VOS_TT_3SIGMA = 3 * 4.89e-3      # comp: offset sigma 4.89 mV over 20 samples at tt
+G_MM_LOW = 0.012701 / 0.012722   # g's low mismatch end against its nominal, at tt
+EPS2_MM_HIGH = 0.07756 - 0.07737  # eps2's high mismatch end against its nominal, at tt
 
 
 def nominal() -> Loop:
@@ -231,17 +233,18 @@ def main(quick: bool) -> None:
             f"{worst.eps2:.4f}), margin **{s_w - SPEC_DB:+.2f} dB** to the {SPEC_DB:.0f} dB row "
             f"({'holds' if s_w >= SPEC_DB else 'MISSED'}).", ""]
 
-    # 4. each corner with the schematic's figures
-    out += ["## 4. The 45 dB row at each corner, with the schematic's error sizes", "",
-            "Error sizes from the schematic figures of the README's results table (first-cut "
-            "schematics; the CI run of `signoff run signoff/sdm.toml` that the table cites): g, eps1, "
+    # 4. each corner with the circuit's figures
+    out += ["## 4. The 45 dB row at each corner, with the circuit's error sizes", "",
+            "Error sizes from the README's results table (the CI run of `signoff run "
+            "signoff/sdm.toml` that the table cites: bias, ota1 and int1_caps extracted from their "
+            "layout, int2 and the comparator schematic): g, eps1, "
             "eps2 and c1 from `gres`, OTA1's least gain from `ota1_dc`, "
-            "OTA2's from the design bench `ota2_dc` (`make design`), the settling error from "
+            "OTA2's from the design bench `ota2_dc` (`make design`, first-cut schematic), the settling error from "
             f"`ota1_settle`. Worse ends under mismatch: g x{G_MM_LOW:.4f} and eps2 +{EPS2_MM_HIGH:.4f} "
             "(gres, 20 samples at tt), comparator offset 3 sigma = "
             f"{VOS_TT_3SIGMA * 1e3:.1f} mV (comp, 20 samples at tt); these three come from tt's runs and "
             "are applied at every corner, since no mismatch run was made at the others. Thermal noise "
-            "at the corner's temperature. Model arithmetic on schematic figures, not a circuit run.", "",
+            "at the corner's temperature. Model arithmetic on circuit figures, not a circuit run.", "",
             "| corner | g | eps1 | eps2 | OTA1 / OTA2 gain dB | settling % | offset mV | peak SNDR dB | at dBFS | margin dB | 45 dB row |",
             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, (temp, g, eps1, eps2, a1, a2, st) in CORNERS.items():

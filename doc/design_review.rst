@@ -8,11 +8,12 @@ this project that answers it and its result; then the cases of the second review
 Review table
 ------------
 
-Figures are from the schematic (no block is drawn yet) or from the model where the row says so.
-Schematic figures of R rows' benches come from the CI run of ``signoff run signoff/sdm.toml``
-(``make check`` on a clean clone); those of the design benches ron, phases and ota2_dc, and eps2
-under mismatch, from ``signoff sim`` runs of the same netlists at the corners named. F rows name
-their own runs.
+Figures of R rows are from the first cut's schematics (before the first integrator was drawn) or
+from the model where the row says so: those of rows' benches come from the first cut's CI run of
+``signoff run signoff/sdm.toml`` (``make check`` on a clean clone); those of the design benches
+ron, phases and ota2_dc, and eps2 under mismatch, from ``signoff sim`` runs of the same netlists at
+the corners named. F rows name their own runs. The README's results table carries the current
+figures, extracted where the first integrator is drawn.
 
 .. list-table::
    :header-rows: 1
@@ -57,7 +58,7 @@ their own runs.
    * - R9
      - no run-time budget
      - the whole-modulator transient's seconds per clock at tt, measured on the dc and sine runs
-     - about 1.8 s of CPU a clock at tt (sine: 1092 clocks in 32.2 CPU minutes): over the 1.2 s budget, listed in signoff/pending; the dc bench runs its three inputs in parallel and the sine run is one record at tt
+     - first cut: about 1.8 s of CPU a clock at tt (sine: 1092 clocks in 32.2 CPU minutes); with int1 drawn, the dc bench at tt on the loaded 8-core machine: 2.37 s a clock on the schematics, 3.22 s with the extracted int1 leaves (README, run time): over the 1.2 s budget, listed in signoff/pending; the dc bench runs its three inputs in parallel and the sine run is one record at tt
    * - R10
      - the settling bench's step was smaller than the loop's
      - ``budget/budget.py`` (model) gives the largest Δv1 at the peak-SNDR amplitude; ``ota1_settle`` steps at least 1.1 times that

@@ -56,16 +56,16 @@ Section 2's errors alone, summed at -2.5 dBFS, come to 4.83e-06 V^2 (47.4 dB und
 
 **Combined worst case: 45.36 dB** at -2.5 dBFS (g 0.0139, eps2 0.0844), margin **+0.36 dB** to the 45 dB row (holds).
 
-## 4. The 45 dB row at each corner, with the schematic's error sizes
+## 4. The 45 dB row at each corner, with the circuit's error sizes
 
-Error sizes from the schematic figures of the README's results table (first-cut schematics; the CI run of `signoff run signoff/sdm.toml` that the table cites): g, eps1, eps2 and c1 from `gres`, OTA1's least gain from `ota1_dc`, OTA2's from the design bench `ota2_dc` (`make design`), the settling error from `ota1_settle`. Worse ends under mismatch: g x0.9985 and eps2 +0.0003 (gres, 20 samples at tt), comparator offset 3 sigma = 16.7 mV (comp, 20 samples at tt); these three come from tt's runs and are applied at every corner, since no mismatch run was made at the others. Thermal noise at the corner's temperature. Model arithmetic on schematic figures, not a circuit run.
+Error sizes from the README's results table (the CI run of `signoff run signoff/sdm.toml` that the table cites: bias, ota1 and int1_caps extracted from their layout, int2 and the comparator schematic): g, eps1, eps2 and c1 from `gres`, OTA1's least gain from `ota1_dc`, OTA2's from the design bench `ota2_dc` (`make design`, first-cut schematic), the settling error from `ota1_settle`. Worse ends under mismatch: g x0.9983 and eps2 +0.0002 (gres, 20 samples at tt), comparator offset 3 sigma = 14.7 mV (comp, 20 samples at tt); these three come from tt's runs and are applied at every corner, since no mismatch run was made at the others. Thermal noise at the corner's temperature. Model arithmetic on circuit figures, not a circuit run.
 
 | corner | g | eps1 | eps2 | OTA1 / OTA2 gain dB | settling % | offset mV | peak SNDR dB | at dBFS | margin dB | 45 dB row |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.01278 | 6.0e-05 | 0.0777 | 69.0 / 63.9 | 3.1e-05 | 16.7 | 45.73 | -3.0 | +0.73 | holds |
-| ss_cold | 0.01278 | 5.9e-05 | 0.0777 | 68.9 / 63.3 | 2.2e-04 | 16.7 | 45.93 | -2.5 | +0.93 | holds |
-| ss_hot | 0.01277 | 6.2e-05 | 0.0777 | 67.8 / 57.0 | 6.3e-05 | 16.7 | 45.90 | -2.5 | +0.90 | holds |
-| ff_cold | 0.01277 | 7.0e-05 | 0.0778 | 67.9 / 63.9 | 3.1e-05 | 16.7 | 45.77 | -2.5 | +0.77 | holds |
+| tt | 0.01270 | 6.1e-05 | 0.0776 | 69.6 / 63.9 | 5.1e-04 | 14.7 | 45.93 | -2.5 | +0.93 | holds |
+| ss_cold | 0.01271 | 5.0e-05 | 0.0775 | 71.0 / 63.3 | 4.6e-03 | 14.7 | 46.01 | -2.5 | +1.01 | holds |
+| ss_hot | 0.01270 | 6.2e-05 | 0.0775 | 68.4 / 57.0 | 4.4e-04 | 14.7 | 46.01 | -2.5 | +1.01 | holds |
+| ff_cold | 0.01269 | 6.9e-05 | 0.0777 | 68.6 / 63.9 | 9.5e-05 | 14.7 | 45.77 | -2.5 | +0.77 | holds |
 
 ## 5. The sine bench's record against the tone's phase
 
