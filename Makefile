@@ -8,16 +8,21 @@ BENCH ?= sine
 
 .PHONY: all setup check test layout layout-png signoff pending demo sim design budget cases clean
 
+# the real-number model (target model: build/model/model_tb), the logic's benches and its flow
+include model/model.mk
+include logic/logic.mk
+include flow/flow.mk
+
 all: check
 
 # Python packages the scripts and tests import (the EDA tools come with the machine)
 setup:
 	$(PYTHON) -m pip install -q numpy scipy pytest matplotlib
 
-# the README's test command: unit tests of the product scripts, the list of what is still open,
-# then the drawn core's GDS and the sign-off of every configuration in signoff/ (the list prints
-# even when signoff fails)
-check: test pending layout signoff
+# the README's test command: unit tests of the product scripts (they build the model), the list of
+# what is still open, then the drawn core's GDS, the model's binary and the sign-off of every
+# configuration in signoff/ (the list prints even when signoff fails)
+check: test pending layout model signoff
 
 test:
 	$(PYTHON) -m pytest -q
@@ -30,7 +35,7 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
 
-signoff: layout
+signoff: layout model
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done

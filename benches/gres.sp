@@ -1,4 +1,4 @@
-gres: realised resonator coefficient g (signed), gr, c1, eps1, eps2 of int1 -> int2
+gres: realised resonator coefficient g (signed), gr, c1, b1, b2, eps1, eps2 of int1 -> int2
 * int1 drives int2 as in the loop (int2's Cs2 is int1's load); int1's x and v2 inputs (w2p/w2n)
 * come from the bench, both DACs sit at vcm. Loop equations (architecture section 1):
 *   v1[n+1] = (1 - eps1) v1[n] + b1 x[n] - gr v2[n] + o1
@@ -13,8 +13,10 @@ gres: realised resonator coefficient g (signed), gr, c1, eps1, eps2 of int1 -> i
 *   int2, cycles 9..19: x = +1, -1 FS in cycles 9, 10 make a one-cycle pulse v1[10] = +b1;
 *     x = -1, +1 in 14, 15 make v1[15] = -b1; between, v2 decays. v1[n] and v2[n] are read in
 *     cycles 9..19 and eps2, c1 are the least-squares fit of v2[n+1] = k v2[n] + c1 v1[n] + o2
-*     (n = 9..18; k = 1 - eps2): v1 drifts by int1's own offset under mismatch, so the fit uses
-*     the v1 that int2 really sampled.
+*     (n = 9..18 but 12 and 17; k = 1 - eps2): v1 drifts by int1's own offset under mismatch,
+*     so the fit uses the v1 that int2 really sampled. int2's DAC takes +1 FS in cycle 12 and
+*     -1 FS in 17; b2 is what those two cycles leave beyond the fit: -(v2[n+1] - k v2[n] -
+*     c1 v1[n] - o2) / d[n], averaged over the two.
 *   int1, cycles 19..33: x = +1 FS in 19, 20 presets v1 = +2 b1 (~0.31 V); v2 input
 *     w2 = +0.5 V diff in 21, 22 and -0.5 V in 23, 24; x = -1 FS in 25..28 presets
 *     v1 = -2 b1; w2 = +0.5 V in 29, 30, -0.5 V in 31, 32. With dA..dD the v1 changes over
@@ -22,6 +24,8 @@ gres: realised resonator coefficient g (signed), gr, c1, eps1, eps2 of int1 -> i
 *     dv1/dv2 = ((dA - dB) + (dC - dD)) / (4 (w2+ - w2-)),  gr = -dv1/dv2,
 *     eps1 = -((dA + dB) - (dC + dD)) / (sum of v1 over the + windows - over the - windows).
 *   g = -(dv1/dv2) c1, signed: a wrong crossing of Cg (or of Cs2) makes it negative.
+*   b1 = (v1[21] - v1[19]) / 2: two cycles of x = +1 FS with w2 = 0.
+* b1, b2, eps1, eps2, gr and c1 are the model's loop coefficients (model bench, sdm/blockruns.py).
 * Phases come from bench pulses (50 ohm, 0.2 ns edges) with the architecture's timing, td = 1 ns
 * (pX -> pXd) and t_nov = 2.5 ns: with the logic block's hd cells an integrator bench costs
 * several times as long (its first cut ~12 s a clock at tt, against ~1 s here), and g is set by
@@ -64,11 +68,18 @@ vrsb rstb_s 0 pwl(0 0 {tc/4+7.5*tc+td} 0 {tc/4+7.5*tc+td+tr} {vdd})
 rrs  rst_s  rst  50
 rrsb rstb_s rstb 50
 
-* both DACs held at vcm: 25 ohm per reference rail
+* int1's DAC held at vcm, 25 ohm per reference rail. int2's DAC: +1 FS (dacp - dacn = +1 V, as
+* y = +1 gives) in cycle 12 and -1 FS in cycle 17, vcm otherwise; each level from mid-Phi1 of its
+* cycle to mid-Phi1 of the next, so that it covers the Phi2 in which Cdac2 takes it
 rd1p vcm_s d1p 25
 rd1n vcm_s d1n 25
-rd2p vcm_s d2p 25
-rd2n vcm_s d2n 25
+.func td2(k) {tc/4 + (k + 0.25)*tc}
+vd2p d2p_s 0 pwl(0 {vcm} {td2(12)} {vcm} {td2(12)+0.2n} {vcm+0.5} {td2(13)} {vcm+0.5}
++ {td2(13)+0.2n} {vcm} {td2(17)} {vcm} {td2(17)+0.2n} {vcm-0.5} {td2(18)} {vcm-0.5} {td2(18)+0.2n} {vcm})
+vd2n d2n_s 0 pwl(0 {vcm} {td2(12)} {vcm} {td2(12)+0.2n} {vcm-0.5} {td2(13)} {vcm-0.5}
++ {td2(13)+0.2n} {vcm} {td2(17)} {vcm} {td2(17)+0.2n} {vcm+0.5} {td2(18)} {vcm+0.5} {td2(18)+0.2n} {vcm})
+rd2p d2p_s d2p 25
+rd2n d2n_s d2n 25
 
 * x, each side about vcm through 100 ohm, 0.2 ns edges (x = xp - xn, 1 FS = 1.0 V)
 vxp xp_s 0 pwl(0 {vcm} {ts(9)} {vcm} {ts(9)+0.2n} {vcm+0.5}
@@ -114,12 +125,13 @@ let v2 = v(v2p) - v(v2n)
 let w2 = v(w2p) - v(w2n)
 let tc = 156.25e-9
 * int1's v[k]: end of Phi2 of cycle k - 1, tc/4 + (k - 0.05) tc (w2 has taken cycle k's value)
-foreach k 21 23 25 29 31 33
+foreach k 19 21 23 25 29 31 33
   let tm = tc/4 + ($k - 0.05)*tc
   meas tran a1_$k find v1 at=$&tm
   meas tran aw_$k find w2 at=$&tm
 end
-* int2: sums for the least-squares fit of y = v2[n+1] on x = v2[n] and z = v1[n]
+* int2: sums for the least-squares fit of y = v2[n+1] on x = v2[n] and z = v1[n], over the
+* cycles in which int2's DAC sits at vcm (the DAC cycles 12 and 17 give b2 below)
 let nn = 0
 let sx = 0
 let sz = 0
@@ -136,18 +148,35 @@ while k < 19
   meas tran v2_n find v2 at=$&tm
   meas tran v1_n find v1 at=$&tm
   meas tran v2_next find v2 at=$&tn
+  if k = 12
+    let v2_12 = v2_n
+    let v1_12 = v1_n
+    let v2_13 = v2_next
+  end
+  if k = 17
+    let v2_17 = v2_n
+    let v1_17 = v1_n
+    let v2_18 = v2_next
+  end
+  let w = 1
+  if k = 12
+    let w = 0
+  end
+  if k = 17
+    let w = 0
+  end
   let x = v2_n
   let z = v1_n
   let y = v2_next
-  let nn = nn + 1
-  let sx = sx + x
-  let sz = sz + z
-  let sy = sy + y
-  let sxx = sxx + x*x
-  let sxz = sxz + x*z
-  let szz = szz + z*z
-  let sxy = sxy + x*y
-  let szy = szy + z*y
+  let nn = nn + w
+  let sx = sx + w*x
+  let sz = sz + w*z
+  let sy = sy + w*y
+  let sxx = sxx + w*x*x
+  let sxz = sxz + w*x*z
+  let szz = szz + w*z*z
+  let sxy = sxy + w*x*y
+  let szy = szy + w*z*y
   let k = k + 1
 end
 let cxx = sxx - sx*sx/nn
@@ -159,6 +188,11 @@ let det = cxx*czz - cxz*cxz
 let keep2 = (cxy*czz - czy*cxz)/det
 let c1 = (czy*cxx - cxy*cxz)/det
 let eps2 = 1 - keep2
+* b2 from the DAC cycles: v2[n+1] = keep2 v2[n] + c1 v1[n] - b2 d[n] + o2, d[12] = +1, d[17] = -1
+let o2 = (sy - keep2*sx - c1*sz)/nn
+let r12 = v2_13 - keep2*v2_12 - c1*v1_12 - o2
+let r17 = v2_18 - keep2*v2_17 - c1*v1_17 - o2
+let b2 = (r17 - r12)/2
 * int1: the four windows
 let da = a1_23 - a1_21
 let db = a1_25 - a1_23
@@ -170,10 +204,14 @@ let sump = a1_21 + 2*a1_23 + a1_25
 let sumn = a1_29 + 2*a1_31 + a1_33
 let eps1 = -((da + db) - (dc + dd))/(sump - sumn)
 let g = -dv1_dv2*c1
+* b1 from x = +1 FS (1.0 V differential) in cycles 19 and 20, w2 = 0: v1[21] - v1[19] = 2 b1
+let b1 = (a1_21 - a1_19)/2
 echo "g = $&g"
 echo "gr = $&gr"
 echo "c1 = $&c1"
 echo "eps1 = $&eps1"
 echo "eps2 = $&eps2"
+echo "b1 = $&b1"
+echo "b2 = $&b2"
 .endc
 .end

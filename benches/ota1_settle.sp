@@ -10,6 +10,9 @@ ota1_settle: int1 settling error on the loop's largest Phi2 step (int2 as its Ph
 *   error_pct      = 100 |dv1(T) - dv1(4T)| / |dv1(4T)| with dv1 = v1 at p2's fall - v1 at the
 *                    end of Phi1 (each run's own start, so earlier cycles' residue cancels);
 *   error_held_pct = the same on v1 held at the end of the next Phi1 (what int2 samples).
+* For the model (sdm/blockruns.py): sr_vus, the slew rate from the 10 % to 50 % crossings of
+* run 1's step, tau_ns, its time constant from the 95 % to 99.5 % crossings, and tw_ns, the
+* window.
 .include ../netlist/int1.spice
 .include ../netlist/int2.spice
 .option reltol=1e-4
@@ -105,6 +108,25 @@ let v1 = v(v1p) - v(v1n)
 meas tran s0 find v1 at=$&t0
 meas tran s1 find v1 at=$&t1
 meas tran s2 find v1 at=$&t2
+* the model's slew rate and time constant from run 1's step (its own end value s1, 5e-6 of the
+* step from the settled one): the last crossings of 10 %, 50 %, 95 % and 99.5 % of the step
+* after Phi2 starts. sr = 0.4 |step| / (t50 - t10) (V/s, differential), tau = (t99.5 - t95) / ln 10
+let stp = s1 - s0
+let tp2 = tc/4 + 9.5*tc
+let c10 = s0 + 0.1*stp
+let c50 = s0 + 0.5*stp
+let c95 = s0 + 0.95*stp
+let c995 = s0 + 0.995*stp
+meas tran t10 when v1=$&c10 cross=LAST td=$&tp2
+meas tran t50 when v1=$&c50 cross=LAST td=$&tp2
+meas tran t95 when v1=$&c95 cross=LAST td=$&tp2
+meas tran t995 when v1=$&c995 cross=LAST td=$&tp2
+let sr_vus = 0.4*abs(stp)/(t50 - t10)/1e6
+let tau_ns = (t995 - t95)/ln(10)*1e9
+let tw_ns = (tc/2 - 2*1e-9 - 4e-9)*1e9
+set sr_vus = $&sr_vus
+set tau_ns = $&tau_ns
+set tw_ns = $&tw_ns
 * keep run 1's values across the reset (vectors belong to their plot)
 set s0 = $&s0
 set s1 = $&s1
@@ -128,5 +150,8 @@ let error_held_pct = 100*abs(($s2 - $s0) - (l2 - l0))/abs(l2 - l0)
 echo "step_v = $&step_v"
 echo "error_pct = $&error_pct"
 echo "error_held_pct = $&error_held_pct"
+echo "sr_vus = $sr_vus"
+echo "tau_ns = $tau_ns"
+echo "tw_ns = $tw_ns"
 .endc
 .end

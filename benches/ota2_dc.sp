@@ -83,10 +83,12 @@ if bad > 0
 end
 let gain_min_db = vecmin(gdb)
 let gain_max_db = vecmax(gdb)
+let gain_mid_db = gdb[8]
 let cmfb_mid = cfs[8]
 let cm_mid = cms[8]
 echo "gain_min_db = $&gain_min_db"
 echo "gain_max_db = $&gain_max_db"
+echo "gain_mid_db = $&gain_mid_db"
 echo "cm_out_v = $&cm_mid"
 echo "cmfb_v = $&cmfb_mid"
 .endc

@@ -1,0 +1,82 @@
+"""The logic block's command benches (signoff/sdm.toml, benches logic_tb and logic_reset).
+
+    python3 logic/bench.py tb      Verilator bench of logic/sdm_logic.sv around model/sdm_model.sv
+                                   (logic/tb/logic_tb.sv); prints failures = N
+    python3 logic/bench.py reset   Icarus test with the kit's hd cell models
+                                   (logic/tb/logic_reset_tb.sv); prints unknown_outputs = N
+
+Builds through logic/logic.mk into $SIGNOFF_DIR/logic (under signoff; each run builds from its own
+sources, a fault's patched copy too) or build/logic, runs the bench from the project's root and
+prints what it printed. Exits non-zero, without the figure, when a tool or file is missing, the
+build fails, the simulation exits non-zero or its figure line is not there once.
+"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PARAMS = "tests/cases/model_ideal.params"     # the ideal loop, from the project's root
+
+BENCHES = {
+    # name: (tools, make target, command after the build, figure)
+    "tb": (["make", "verilator"], "logic-tb-bin",
+           lambda b: [os.path.join(b, "logic_tb"), "+params=" + PARAMS], "failures"),
+    "reset": (["make", "iverilog", "vvp"], "logic-reset-bin",
+              lambda b: ["vvp", "-n", os.path.join(b, "logic_reset.vvp")], "unknown_outputs"),
+}
+
+
+def die(msg: str) -> None:
+    print(f"logic/bench.py: {msg}", file=sys.stderr)
+    sys.exit(1)
+
+
+def main() -> None:
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        die("usage: python3 logic/bench.py tb|reset")
+    tools, target, command, figure = BENCHES[sys.argv[1]]
+    for tool in tools:
+        if shutil.which(tool) is None:
+            die(f"{tool} is not on PATH; the bench can't run")
+    if sys.argv[1] == "reset" and not os.environ.get("PDK_ROOT"):
+        die("PDK_ROOT is not set (the kit's hd cell models); the bench can't run")
+    needed = ["logic/sdm_logic.sv", "logic/logic.mk"]
+    if sys.argv[1] == "tb":
+        needed += ["model/sdm_model.sv", PARAMS]
+    for path in needed:
+        if not os.path.isfile(os.path.join(ROOT, path)):
+            die(f"{path} is missing; the bench can't run")
+
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    build = os.path.join(run_dir, "logic") if run_dir else os.path.join(ROOT, "build", "logic")
+
+    t0 = time.monotonic()
+    made = subprocess.run(["make", "--no-print-directory", "-f", "logic/logic.mk",
+                           f"LOGIC_BUILD={build}", target],
+                          cwd=ROOT, capture_output=True, text=True)
+    t_build = time.monotonic() - t0
+    if made.returncode != 0:
+        sys.stderr.write(made.stdout[-4000:] + made.stderr[-4000:])
+        die(f"the build failed (make {target}, exit {made.returncode})")
+
+    t0 = time.monotonic()
+    ran = subprocess.run(command(build), cwd=ROOT, capture_output=True, text=True)
+    t_run = time.monotonic() - t0
+    if ran.returncode != 0:
+        sys.stderr.write(ran.stdout[-4000:] + ran.stderr[-4000:])
+        die(f"the simulation exited with {ran.returncode}; no figure")
+    found = re.findall(rf"^{figure} = (\d+)$", ran.stdout, re.M)
+    if len(found) != 1:
+        sys.stderr.write(ran.stdout[-4000:] + ran.stderr[-4000:])
+        die(f"the simulation did not print `{figure} = N` once; no figure")
+
+    sys.stdout.write(ran.stdout)
+    print(f"logic/bench.py {sys.argv[1]}: build {t_build:.1f} s, simulation {t_run:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,95 @@
+"""Writes the project's block decks for a command bench: each deck headed by $SIGNOFF_HEADER (the
+corner's models, temperature, seed and parameters) and $SIGNOFF_NETLIST (the blocks, extracted
+where the configuration says so), its relative .include files inlined (the wrappers int1, int2
+and sdm only connect leaves), and the sky130_fd_sc_hd cells it uses that the netlist lacks (the
+benches' clock buffers) from the kit's SPICE. Used by the dc bench (sdm/dcbench.py) and the
+model's block runs (sdm/blockruns.py).
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from sdm.spectrum import RecordError
+
+ROOT = Path(__file__).resolve().parent.parent
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE)
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.MULTILINE)
+
+
+def inline(path: Path) -> list[str]:
+    """The deck's lines with its relative .include files inlined (recursively)."""
+    out = []
+    for line in path.read_text().splitlines():
+        m = INCLUDE.match(line)
+        if m and not os.path.isabs(m.group(1).strip("'\"")):
+            out += [f"* ---- {m.group(1)}"] + inline(path.parent / m.group(1).strip("'\""))
+        else:
+            out.append(line)
+    return out
+
+
+def kit_cells(names: set[str]) -> list[str]:
+    """The subcircuits of the named sky130_fd_sc_hd cells, from the kit's SPICE."""
+    out, keep = [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            keep = line.split()[1] in names
+        if keep:
+            out.append(line)
+        if keep and line.lower().startswith(".ends"):
+            keep = False
+    found = {ln.split()[1] for ln in out if ln.lower().startswith(".subckt")}
+    if found != names:
+        raise RecordError(f"kit cells not found in {KIT_CELLS}: {sorted(names - found)}")
+    return out
+
+
+def write(src: Path, run: Path, params: dict | None = None) -> Path:
+    """Write deck src into folder run (with the start-up file); .param lines named in params get
+    the given value. Returns the deck's path."""
+    lines = inline(src)
+    title, body = lines[0], lines[1:]
+    for name, value in (params or {}).items():
+        pat = re.compile(rf"^\.param {name}\s*=")
+        if not any(pat.match(ln) for ln in body):
+            raise RecordError(f"{src}: no '.param {name} =' line to set")
+        body = [f".param {name} = {value}" if pat.match(ln) else ln for ln in body]
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    have = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+    used = {w for ln in body if not ln.lstrip().startswith("*")
+            for w in re.findall(r"\bsky130_fd_sc_hd__\w+", ln)}
+    head = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+    head += kit_cells(used - have) if used - have else []
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text(SPICEINIT)
+    deck = run / src.name
+    deck.write_text("\n".join(head + body) + "\n")
+    return deck
+
+
+def start(deck: Path) -> subprocess.Popen:
+    """Start ngspice (one thread, batch) on a written deck; its output goes to run.log beside it."""
+    log = open(deck.parent / "run.log", "w")
+    p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    p.log = log
+    return p
+
+
+def finish(p: subprocess.Popen, deck: Path) -> str:
+    """Wait for a run; return its log, or raise when ngspice failed, fell back to a transient
+    operating point or printed an error."""
+    rc = p.wait()
+    p.log.close()
+    text = (deck.parent / "run.log").read_text(errors="replace")
+    if rc != 0 or "Transient op" in text or re.search(r"^Error", text, re.MULTILINE):
+        raise RecordError(f"{deck.parent.name}: ngspice exit {rc} or an error; see {deck.parent / 'run.log'}")
+    return text
+
+
+def figures(text: str) -> dict[str, float]:
+    """The `name = number` lines of a run's log."""
+    return {k: float(v) for k, v in FIGURE.findall(text)}
