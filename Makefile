@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 BENCH ?= sine
 
-.PHONY: all setup check test layout layout-png signoff pending demo sim design budget cases clean
+.PHONY: all setup check test layout layout-png signoff pending demo sim design budget cases datasheet clean
 
 # the real-number model (target model: build/model/model_tb), the logic's benches and its flow
 include model/model.mk
@@ -59,6 +59,11 @@ design:
 # the error budget, written to doc/budget.md (generated)
 budget:
 	$(PYTHON) budget/budget.py > doc/budget.md
+
+# the datasheet and its plots (generated files) from the last whole signoff run in build/signoff:
+# make datasheet RUN="the CI run of commit abc1234"
+datasheet:
+	$(PYTHON) doc/datasheet.py --run "$(RUN)"
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

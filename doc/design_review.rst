@@ -96,8 +96,8 @@ OTA compression, switch resistance). The case held.
 
 Done: the transistor sine bench (``benches/sine.sp``) uses bin 5 of 1024 (31.25 kHz): its 3rd
 and 5th harmonics (93.75 and 156.25 kHz) are in band and counted. The error budget
-(``budget/budget.py``) uses bin 331 of 65536 (32.3 kHz). The model bench is not built yet; its
-description in ``signoff/pending`` carries the rule that its tone is bin 331 of 65536.
+(``budget/budget.py``) and the model bench (``sdm/modelbench.py``, row ``sndr_peak``) use bin
+331 of 65536 (32.3 kHz): 3rd and 5th harmonics at 97 and 162 kHz, in band.
 
 Case 2: nothing checks the non-overlap of the routed clock generator
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -107,8 +107,12 @@ the flow may remove, resize or add buffers on the phase paths, and setup or hold
 measure the gap between two output phases. The modulator benches simulate the hand-written
 netlist, so a routed generator with overlapping phases would pass every row. The case held.
 
-Done so far: the hand-written generator is checked by the design bench ``benches/phases.sp`` at
-every corner (gaps at least 1.5 ns at ff_cold). Not built yet: the logic's RTL and flow. Its
-entry in ``signoff/pending`` carries the rule: the generator's gates and delay cells are marked
-as not to be touched in the flow, and the routed netlist, with wire and switch loads, is
-simulated at ff_cold and fails when any gap is under 1.5 ns.
+Done: the hand-written generator is checked by the design bench ``benches/phases.sp`` at every
+corner (gaps at least 1.5 ns at ff_cold). The RTL (``logic/sdm_logic.sv``) instantiates the
+generator's gates, delay cells and drivers as the same sky130_fd_sc_hd cells, marked dont_touch;
+``flow/run.py`` (bench ``flow``) runs the kit's stock OpenROAD flow on it, fails when any of those
+28 cells is missing, of another type, or has anything added on its nets, and simulates the routed
+netlist (hd cells, each net with its SPEF capacitance) driving the real int1, int2 and comparator
+at ff_cold. The project's row ``flow_gap`` holds the least gap to at least 1.5 ns: 1.555 ns
+(p1db rise to p2b fall) in the helper's run of ``signoff sim`` with the drawn int1 extracted; the
+README names the CI run's figure.

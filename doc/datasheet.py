@@ -1,0 +1,228 @@
+"""Writes doc/datasheet.md and its plots from a whole `signoff run` of both configurations
+(generated files; make datasheet RUN="...").
+
+    python3 doc/datasheet.py --run "the CI run of commit abc1234" [--build build/signoff]
+
+Reads signoff's spec/values.csv and spec/table.md of signoff/sdm.toml and signoff/int1.toml
+(every row at every corner, the netlist each bench used), and the model bench's own output at each
+corner (spec/model/CORNER/command.log: SNDR at each amplitude; params.txt: the parameters from its
+block runs). Runs the model once more at tt's parameters and peak amplitude for the spectrum plot.
+Writes doc/datasheet.md, doc/img/model_sndr_amplitude.png and doc/img/model_spectrum_tt.png. The
+transistor sine spectrum (sdm/plot_spectrum.py) and the drawn core (layout/png.py) are the
+README's pictures. Fails when a file, a row or a corner is missing.
+"""
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from sdm.model import read_params, run as run_model, tone  # noqa: E402
+from sdm.plot_spectrum import plot  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CONDITIONS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -40 C", "ss_hot": "ss, 1.7 V, 85 C",
+              "ff_cold": "ff, 1.9 V, -40 C"}
+# the source of each bench's figures: (when every cell of the bench is drawn and extracted, when
+# some cell of it is still a schematic)
+SOURCE = {
+    "model": "model (parameters from block runs at the corner, int1 extracted)",
+    "gres": "extracted int1", "ota1_settle": "extracted int1", "dc": "extracted int1",
+    "startup": "extracted int1", "sine": "extracted int1", "ota1_dc": "extracted layout",
+    "ota1_ac": "extracted layout", "ota2_ac": "schematic", "comp": "schematic",
+    "logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)",
+    "flow": "routed logic (OpenROAD), gap with extracted int1 at ff_cold",
+}
+FOOT = {
+    "comp_offset": "untrimmed, sigma of 20 mismatch samples at tt",
+    "int1_area": "reported, not bound",
+    "sndr_peak": "thermal noise in the model is an estimate (kT/C computed, OTA noise from .noise)",
+    "sndr_peak_stretch": "stretch row: printed, gates nothing",
+}
+
+
+def table_rows(spec: Path) -> list[dict]:
+    """Rows of signoff's spec/table.md: about, limit, status."""
+    out = []
+    for ln in (spec / "table.md").read_text().splitlines()[2:]:
+        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"{spec / 'table.md'}: unparsed line: {ln}")
+        out.append({"about": cells[0], "limit": cells[1], "unit": cells[3], "status": cells[7]})
+    return out
+
+
+def values(spec: Path) -> dict[str, list[dict]]:
+    rows: dict[str, list[dict]] = {}
+    with open(spec / "values.csv") as f:
+        for r in csv.DictReader(f):
+            rows.setdefault(r["row"], []).append(r)
+    return rows
+
+
+def specs(config: Path) -> list[dict]:
+    """[[spec]] rows of a configuration and its include, in order."""
+    cfg = tomllib.loads(config.read_text())
+    out = []
+    if "include" in cfg:
+        out += tomllib.loads((ROOT / cfg["include"]).read_text()).get("spec", [])
+    return out + cfg.get("spec", [])
+
+
+def fmt(v: str) -> str:
+    x = float(v)
+    return f"{x:.4g}" if abs(x) < 1e4 else f"{x:.0f}"
+
+
+def config_table(name: str, build: Path) -> list[str]:
+    spec = build / name / "spec"
+    rows = specs(ROOT / "signoff" / f"{name}.toml")
+    tab = table_rows(spec)
+    vals = values(spec)
+    if len(tab) != len(rows):
+        raise SystemExit(f"{spec}/table.md has {len(tab)} rows, signoff/{name}.toml {len(rows)}")
+    out = ["| row | limit | " + " | ".join(CORNERS) + " | source | status |",
+           "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for row, t in zip(rows, tab):
+        bench = row["figure"].split(".")[0]
+        got = vals.get(row["name"], [])
+        if not got:
+            raise SystemExit(f"{spec}/values.csv has no value of row {row['name']}")
+        cells = []
+        for c in CORNERS:
+            at = [g for g in got if g["where"] == c or g["where"].startswith(c + " sample")]
+            if not at:
+                cells.append("—")
+            elif len(at) == 1:
+                cells.append(fmt(at[0]["value"]))
+            else:
+                vs = sorted(float(g["value"]) for g in at)
+                cells.append(f"{vs[0]:.4g} … {vs[-1]:.4g} ({len(vs)} samples)")
+        src = "drawn layout" if bench.startswith("$") or row["figure"].endswith("area_um2") else SOURCE.get(bench, "")
+        if not src:
+            raise SystemExit(f"no source named for bench {bench}")
+        if got[0]["netlist"] == "configured" and src.startswith("extracted int1"):
+            src = "extracted layout"
+        unit = f" {t['unit']}" if t["unit"] else ""
+        note = f" ({FOOT[row['name']]})" if row["name"] in FOOT else ""
+        out.append(f"| {t['about']}{note} | {t['limit'] or 'reported'}{unit} | " + " | ".join(cells)
+                   + f" | {src} | {t['status']} |")
+    return out
+
+
+def model_curves(build: Path) -> dict[str, tuple[list[float], list[float]]]:
+    curves = {}
+    for c in CORNERS:
+        log = build / "sdm" / "spec" / "model" / c / "command.log"
+        if not log.exists():
+            raise SystemExit(f"missing {log}")
+        pts = [(-float(a.replace("p", ".")), float(v))
+               for a, v in re.findall(r"^sndr_m(\d+p\d+) = (\S+)", log.read_text(), re.MULTILINE)]
+        if len(pts) < 10:
+            raise SystemExit(f"{log}: {len(pts)} amplitudes")
+        curves[c] = ([p[0] for p in pts], [p[1] for p in pts])
+    return curves
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--run", required=True, help="the run that made the figures, e.g. 'the CI run of commit abc1234'")
+    ap.add_argument("--build", default=str(ROOT / "build" / "signoff"))
+    a = ap.parse_args()
+    build = Path(a.build)
+    img = ROOT / "doc" / "img"
+
+    curves = model_curves(build)
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for c, (x, y) in curves.items():
+        ax.plot(x, y, marker="o", ms=3, lw=1, label=c)
+    ax.axhline(45, color="k", ls="--", lw=0.8)
+    ax.set_xlabel("input amplitude (dBFS)")
+    ax.set_ylabel("SNDR in 200 kHz (dB)")
+    ax.set_title("Model: SNDR against amplitude, 65536 samples, 8 phases averaged", fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(img / "model_sndr_amplitude.png")
+    plt.close(fig)
+
+    ptt = build / "sdm" / "spec" / "model" / "tt" / "params.txt"
+    params = read_params(ptt)
+    x_tt, y_tt = curves["tt"]
+    peak = x_tt[max(range(len(y_tt)), key=lambda i: y_tt[i])]
+    bits = run_model(ptt, {"amp_dbfs": peak, "bin": 331}, 65536)
+    plot(bits, img / "model_spectrum_tt.png", log_f=True, fmax=3.2e6, floor=-140,
+         title=f"Model at tt, {peak:.1f} dBFS, bin 331 of 65536, one phase (noise an estimate)")
+
+    md = ["# bafresonator_sdm datasheet", "",
+          f"Generated by doc/datasheet.py from {a.run}: signoff's spec/values.csv of "
+          "signoff/sdm.toml and signoff/int1.toml and the model bench's output at each corner. "
+          "Do not edit; run `make datasheet`.", "",
+          "## What it is", "",
+          "A second-order, single-bit, fully differential switched-capacitor delta-sigma modulator "
+          "on SKY130 for one I or Q channel of a narrowband receiver's baseband: 200 kHz band, "
+          "6.4 MHz clock (OSR 16), 1.8 V. Its loop is a double-delay resonator: two delaying "
+          "integrators share a local feedback g = Cg/Cint1 = 1/78 that puts the noise-transfer "
+          "zeros near their optimum, NTF(z) = 1 - 2z^-1 + (1+g)z^-2; the second integrator is "
+          "damped by Cd = Cint2/13.", "",
+          "## Pins (top cell sdm, netlist/sdm.spice)", "",
+          "| pin | direction | function |", "|---|---|---|",
+          "| vdd, vss | supply | 1.7 to 1.9 V |",
+          "| clk | in | 6.4 MHz clock, from an hd buffer; the logic makes the two phases |",
+          "| rst_n | in | active-low reset; the integrators are released on the first Phi1 fall after it rises |",
+          "| xp, xn | in | analog input, common mode vcm, +/-0.5 V a side at full scale |",
+          "| vrefp, vrefn | in | references, 1.4 V and 0.4 V (full scale 1.0 V differential) |",
+          "| vcm | in | common mode, 0.9 V |",
+          "| ibias | in | 10 uA into the pin |",
+          "| dout | out | registered bitstream (1 = +FS), changes at Phi2's start |",
+          "| y | out | the comparator's decision (for benches) |", "",
+          "Conditions: " + "; ".join(f"{c}: {CONDITIONS[c]}" for c in CORNERS) + ". Mismatch: 20 "
+          "fixed-seed samples at tt where a row says so.", "",
+          "## Block diagram", "",
+          "    xp,xn -Cs1->[ int1: ota1 + int1_caps ]-- v1 -Cs2->[ int2: ota2 + int2_caps ]-- v2 ->[ comp ]-- y ->[ logic ]-- dout",
+          "                 ^ -y Vref (dac, Cs1)      |           ^ -y Vref (dac, Cdac2)      |  StrongARM     |",
+          "                 |                         |           +- -Cd v2 (damping, 1/13)   |  + SR latch    |",
+          "                 +------ -Cg v2 (resonator, Cg:Cint1 = 1:78, crossed) -------------+                |",
+          "      clk ->[ logic: non-overlapping Phi1 Phi1d Phi2 Phi2d, reset release ]-- phases to every switch",
+          "      ibias ->[ bias ]-- to both OTAs", "",
+          "## Every row at every corner", "",
+          "Sources: **model**, the real-number model (model/sdm_model.sv) with its parameters from "
+          "block runs at the same corner; **extracted layout**, every cell of the bench drawn and "
+          "extracted (capacitance only); **extracted int1**, bias, ota1 and int1_caps extracted, "
+          "the other blocks of the bench still schematics; **schematic**; **RTL**; **routed logic**. "
+          "Status is signoff's word; only SIGNOFF PASS is signed off.", "",
+          "### signoff/sdm.toml", ""] + config_table("sdm", build) + [
+          "", "### signoff/int1.toml (the drawn leaves alone)", ""] + config_table("int1", build) + [
+          "", "## Model parameters at tt", "",
+          f"From the model bench's block runs at tt (`{ptt.relative_to(build)}`); noise figures are "
+          "estimates.", "", "| parameter | value | source |", "|---|---|---|"]
+    for ln in ptt.read_text().splitlines():
+        m = re.match(r"^(\w+) = (\S+)\s*(?:#\s*(.*))?$", ln)
+        if m:
+            md.append(f"| {m.group(1)} | {float(m.group(2)):.4g} | {m.group(3) or ''} |")
+    md += ["", "## Plots", "",
+           "![Model SNDR against amplitude at each corner](img/model_sndr_amplitude.png)", "",
+           "Model, each corner's parameters from its own block runs (" + a.run + ").", "",
+           "![Model spectrum at tt](img/model_spectrum_tt.png)", "",
+           f"Model at tt, {peak:.1f} dBFS (the sweep's peak), one tone phase; thermal noise an "
+           f"estimate (noise = {int(params['noise'])}).", "",
+           "![Transistor sine record at tt](img/sine_tt_spectrum.png)", "",
+           "Transistor sine record at tt (whole modulator, int1 extracted), 1024 decisions; a coarse "
+           "check, see the README.", "",
+           "![The drawn core](img/int1_core.png)", "",
+           "The drawn first integrator: int1_caps, ota1 and bias abutting (layout/int1.py).", ""]
+    (ROOT / "doc" / "datasheet.md").write_text("\n".join(md) + "\n")
+    print("wrote doc/datasheet.md, doc/img/model_sndr_amplitude.png, doc/img/model_spectrum_tt.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -141,3 +141,46 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     b1, not a change of g. Left as it is: g = 0.01285 stays 8 % under the window's upper edge
     (0.0139). Run: gres at tt with only bsp-sump kept from the extracted netlist, gr 0.012922
     against 0.012815.
+
+## Model, logic RTL and flow
+
+33. **The noise estimate moves the ideal loop's peak.** With the thermal noise estimate on, the
+    model's sweep on ideal coefficients peaks at 46.18 dB against 46.44 dB without it, where the
+    budget, adding noise as a power, predicts 0.003 dB. At -2.0 dBFS the same noise raises the
+    SNDR (45.59 to 45.80 dB): at -2.5 dBFS the noiseless loop sits in a favourable bit pattern
+    that the noise breaks. Not mended: the model with noise is the figure; the budget's
+    worst case (45.36 dB) may be some 0.2 dB optimistic. Run: `python3 sdm/model.py sweep` on
+    tests/cases/model_ideal.params and model_noise.params (model).
+34. **A DC input of 0.25 FS hides the noise.** The first seeding test of the model used +0.25 FS:
+    the loop sits in a limit cycle there that this noise does not break (no decision changed
+    in 20 000 cycles). Fix: the test uses a sine. Run: tests/test_model.py (model).
+35. **Verilator takes only the first delay of `assign #(rise, fall)`.** The logic bench's first
+    cell stand-ins fell after the rise delay. Fix: each input pin has its own delay process with
+    a rise/fall expression (logic/tb/hd_cells_sim.sv). Run: a trial deck of one inverter.
+36. **A pin delay as `always @(in)` never runs at time 0.** rstb read 1 with rst also 1 under
+    reset until the first edge: a constant input makes no event. Fix: the process sets its
+    output from the input's starting value on its first pass. Run: logic_tb, rstb = 0 at 5 ns.
+37. **The RTL's dont_touch stops OpenROAD.** `link_design` failed with 'stoi': OpenROAD reads
+    attribute values as integers and logic/sdm_logic.sv writes dont_touch = "true". Fix: a Yosys
+    hook of flow/run.py drops the attribute after reading, and a floorplan hook marks the same
+    cells and nets with set_dont_touch. Run: flow/run.py.
+38. **The clock-tree step crashes on the delay line.** TritonCTS stopped with signal 11 at net
+    d2 while it walked clk through the delay cells. Each flop has its own generator gate, so no
+    tree is wanted. Fix: the CTS hook propagates the clocks instead of building a tree. Run:
+    flow/run.py.
+39. **A false recovery miss with ideal clocks.** -0.39 ns recovery at dout's reset after
+    floorplan: ideal generated clocks gave g2 no delay-line latency, and the timer took g2's
+    early edge through the gate's clk input. Fix: the gates' false arcs disabled, a setup
+    multicycle of 0 from g1b to g2, clocks propagated from the CTS step. Run: flow/run.py,
+    +2.84 ns at the fast corner.
+40. **Two Liberty corners in one session mix.** The flow's slow-corner setup report took the fast
+    Liberty's delay-line latency for g2 (2.45 ns against 8.99 ns). Fix: flow/run.py times each
+    corner alone on the final ODB and SPEF; the flow's own figures are printed as flow_report_*.
+    Run: flow/run.py.
+41. **The slow Liberty corner.** The delay line is 2 % slower at ss_100C_1v60 than at
+    ss_n40C_1v60 (no temperature inversion for these cells at 1.6 V): the flow's slow corner is
+    ss_100C_1v60. Run: flow/run.py, STA of both.
+42. **ngspice names plots by a running count.** The OTA noise decks read `setplot noise1` after
+    thirty operating points and found no such plot; the spectrum was `noise2` after them. Fix:
+    `setplot previous` from the totals plot. A one-point ac result is a scalar: the unit
+    capacitor deck's `cu_ff[0]` failed; it prints the scalar. Run: ota1_noise and capunit at tt.
