@@ -39,14 +39,18 @@ SOURCE = {
     "startup": "extracted int1", "sine": "extracted int1", "ota1_dc": "extracted layout",
     "ota1_ac": "extracted layout", "ota2_ac": "schematic", "comp": "schematic",
     "logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)",
-    "flow": "routed logic (OpenROAD), gap with extracted int1 at ff_cold",
+    "flow": "routed logic (OpenROAD, its slow and fast Liberty corners)",
 }
 FOOT = {
-    "comp_offset": "untrimmed, sigma of 20 mismatch samples at tt",
-    "int1_area": "reported, not bound",
-    "sndr_peak": "thermal noise in the model is an estimate (kT/C computed, OTA noise from .noise)",
+    "comp_offset": "sigma of 20 mismatch samples at tt",
+    "int1_area": "the int1_caps array; the abutted top with ota1 and bias is 184.4 x 118.0 um",
+    "sndr_peak": "thermal noise in the model is an estimate: kT/C computed, OTA noise from .noise",
     "sndr_peak_stretch": "stretch row: printed, gates nothing",
+    "flow_gap": "simulated at ff_cold by the flow bench",
 }
+# benches that run once, with no process corner: their figure stands in the tt column, marked
+ONCE = {"logic_tb", "logic_reset", "flow"}
+ROW_SOURCE = {"flow_gap": "routed logic (OpenROAD, SPEF wire loads) driving int1 (extracted), int2 and comp (schematics) at ff_cold"}
 
 
 def table_rows(spec: Path) -> list[dict]:
@@ -99,14 +103,19 @@ def config_table(name: str, build: Path) -> list[str]:
         cells = []
         for c in CORNERS:
             at = [g for g in got if g["where"] == c or g["where"].startswith(c + " sample")]
+            if c == "tt" and not at and len(got) == 1:
+                at = got        # one figure not at a corner: a statistic or the area
             if not at:
                 cells.append("—")
             elif len(at) == 1:
-                cells.append(fmt(at[0]["value"]))
+                where = at[0]["where"]
+                cells.append(fmt(at[0]["value"]) + (" (runs once)" if bench in ONCE else "")
+                             + (f" ({where})" if where not in CORNERS else ""))
             else:
                 vs = sorted(float(g["value"]) for g in at)
                 cells.append(f"{vs[0]:.4g} … {vs[-1]:.4g} ({len(vs)} samples)")
-        src = "drawn layout" if bench.startswith("$") or row["figure"].endswith("area_um2") else SOURCE.get(bench, "")
+        src = ("drawn layout" if bench.startswith("$") or row["figure"].endswith("area_um2")
+               else ROW_SOURCE.get(row["name"]) or SOURCE.get(bench, ""))
         if not src:
             raise SystemExit(f"no source named for bench {bench}")
         if got[0]["netlist"] == "configured" and src.startswith("extracted int1"):
