@@ -10,7 +10,8 @@ leaves reset: v1 = v2 = 0 (the reset switches short both Cint) and the first dec
 the state that rstb forces on the comparator's SR latch; it drives both DACs in the first Phi2
 after release and is the first decision that dout registers (sdm/record.py reads it as decision
 0; review F3). Used by the error budget and by
-the tests of the SNDR script; the Verilator model (later) carries the same equations.
+the tests of the SNDR script; the Verilator model (model/sdm_model.sv) carries the same equations
+with the circuit's errors added (tests/test_model.py compares the two on ideal parameters).
 """
 
 from dataclasses import dataclass
