@@ -1,6 +1,6 @@
 gres: realised resonator coefficient g (signed), gr, c1, b1, b2, eps1, eps2 of int1 -> int2
 * int1 drives int2 as in the loop (int2's Cs2 is int1's load); int1's x and v2 inputs (w2p/w2n)
-* come from the bench, both DACs sit at vcm. Loop equations (architecture section 1):
+* come from the bench, int1's DAC sits at vcm and int2's takes two one-cycle pulses (for b2). Loop equations (architecture section 1):
 *   v1[n+1] = (1 - eps1) v1[n] + b1 x[n] - gr v2[n] + o1
 *   v2[n+1] = (1 - eps2) v2[n] + c1 v1[n] + o2
 * o1, o2 are the per-cycle offsets (OTA offset, charge injection) under mismatch: int1's figures
@@ -148,22 +148,18 @@ while k < 19
   meas tran v2_n find v2 at=$&tm
   meas tran v1_n find v1 at=$&tm
   meas tran v2_next find v2 at=$&tn
+  let w = 1
   if k = 12
+    let w = 0
     let v2_12 = v2_n
     let v1_12 = v1_n
     let v2_13 = v2_next
   end
   if k = 17
+    let w = 0
     let v2_17 = v2_n
     let v1_17 = v1_n
     let v2_18 = v2_next
-  end
-  let w = 1
-  if k = 12
-    let w = 0
-  end
-  if k = 17
-    let w = 0
   end
   let x = v2_n
   let z = v1_n

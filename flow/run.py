@@ -22,6 +22,9 @@ Exits non-zero when a step, a report or a figure is missing.
 import json, os, re, shutil, subprocess, sys, time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..'))
+sys.path.insert(0, ROOT)
+from sdm import decks  # noqa: E402  (the kit's hd cell subcircuits)
+from sdm.spectrum import RecordError  # noqa: E402
 WORK = os.path.abspath(os.path.join(os.environ['SIGNOFF_DIR'], 'flow') if os.environ.get('SIGNOFF_DIR')
                        else os.path.join(ROOT, 'build', 'flow'))
 ORFS = os.path.join(WORK, 'orfs')
@@ -200,7 +203,7 @@ def check_generator(insts):
     print(f'generator_cells_kept = {len(GEN)}')
 
 
-KIT_CELLS = os.path.join(PDK, 'sky130A', 'libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')
+KIT_CELLS = decks.KIT_CELLS
 NGSPICE = os.path.join(PDK, 'sky130A', 'libs.tech', 'ngspice')
 PORTS = 'vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout'.split()
 POWER = {'VPWR': 'vdd', 'VPB': 'vdd', 'VGND': 'vss', 'VNB': 'vss'}
@@ -230,21 +233,6 @@ def models_ff_cold(path):
         lines.append(ln)
     lines += ['.temp -40', '.param vdd=1.9 vcm=0.9 vrefp=1.4 vrefn=0.4 ibias=10e-6']
     open(path, 'w').write('\n'.join(lines) + '\n')
-
-
-def kit_subckts(names):
-    out, keep, found = [], False, set()
-    for ln in open(KIT_CELLS).read().splitlines():
-        if ln.lower().startswith('.subckt'):
-            keep = ln.split()[1] in names
-            found |= {ln.split()[1]} if keep else set()
-        if keep:
-            out.append(ln)
-        if keep and ln.lower().startswith('.ends'):
-            keep = False
-    if found != set(names):
-        fail(f'kit cells not found: {sorted(set(names) - found)}')
-    return out
 
 
 def routed_subckt(insts, path):
@@ -301,7 +289,11 @@ def simulate_gaps(insts):
     blocks += [f'.include "{ROOT}/netlist/{c}.spice"' for c in ('int1', 'int2')]
     have = set(re.findall(r'^\.subckt\s+(sky130_fd_sc_hd__\w+)', open(net).read(), re.M | re.I)) if net else set()
     open(os.path.join(run, 'blocks.spice'), 'w').write('\n'.join(blocks) + '\n')
-    open(os.path.join(run, 'cells.spice'), 'w').write('\n'.join(kit_subckts(used - have)) + '\n')
+    try:
+        cells = decks.kit_cells(used - have)
+    except RecordError as e:
+        fail(str(e))
+    open(os.path.join(run, 'cells.spice'), 'w').write('\n'.join(cells) + '\n')
     open(os.path.join(run, '.spiceinit'), 'w').write('set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n')
     open(os.path.join(run, 'gap.sp'), 'w').write(open(os.path.join(ROOT, 'flow', 'gap.sp')).read())
     print('gap_loads: ' + ('signoff netlist (drawn leaves extracted)' if net else 'netlist/ schematics'))

@@ -225,18 +225,22 @@ def _tag(v: float) -> str:
     return ("m" if v < 0 else "p") + f"{abs(v):.2f}".replace(".", "p")
 
 
+def print_sweep(r: dict) -> None:
+    """Print a sweep's figures: sndr_<amplitude> at each judged amplitude, sndr_peak_db, peak_dbfs."""
+    for a, s, why in zip(r["amps_dbfs"], r["sndr_db"], r["why"]):
+        print(f"sndr_{_tag(a)} = {s:.3f}" if s is not None else f"# {a:.1f} dBFS: not judged ({why})")
+    print(f"# thermal noise: {r['noise']} (kT/C computed, OTA noise from .noise: an estimate)")
+    print(f"sndr_peak_db = {r['peak_db']:.3f}")
+    print(f"peak_dbfs = {r['peak_dbfs']:.1f}")
+
+
 def main(argv) -> int:
     if len(argv) < 3 or argv[1] not in ("sweep", "dc") or (argv[1] == "dc" and len(argv) < 4):
         print(__doc__, file=sys.stderr)
         return 2
     try:
         if argv[1] == "sweep":
-            r = sweep(argv[2])
-            for a, s in zip(r["amps_dbfs"], r["sndr_db"]):
-                print(f"sndr_{_tag(a)} = {s:.3f}" if s is not None else f"# {a:.1f} dBFS: not judged")
-            print(f"# noise: {r['noise']}")
-            print(f"sndr_peak_db = {r['peak_db']:.3f}")
-            print(f"peak_dbfs = {r['peak_dbfs']:.1f}")
+            print_sweep(sweep(argv[2]))
         else:
             xs = [float(v) for v in argv[3:]]
             for x, m in zip(xs, dc_means(argv[2], xs)):

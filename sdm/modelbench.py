@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sdm.blockruns import block_parameters  # noqa: E402
-from sdm.model import ModelError, sweep  # noqa: E402
+from sdm.model import ModelError, print_sweep, sweep  # noqa: E402
 from sdm.spectrum import RecordError  # noqa: E402
 
 
@@ -32,12 +32,7 @@ def main() -> int:
     except (RecordError, ModelError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    for a, s in zip(r["amps_dbfs"], r["sndr_db"]):
-        tag = ("m" if a < 0 else "p") + f"{abs(a):.2f}".replace(".", "p")
-        print(f"sndr_{tag} = {s:.3f}" if s is not None else f"# {a:.1f} dBFS: overloaded, no tone")
-    print(f"# thermal noise: {r['noise']} (kT/C computed, OTA noise from .noise: an estimate)")
-    print(f"sndr_peak_db = {r['peak_db']:.3f}")
-    print(f"peak_dbfs = {r['peak_dbfs']:.1f}")
+    print_sweep(r)
     return 0
 
 
