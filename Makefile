@@ -1,19 +1,39 @@
 # bafresonator_sdm: build, design runs and checks. `make check` is the test command of the README
-# and of CI; `make demo` runs the main job (the whole modulator at typical, bitstream mean and SNDR).
+# and of CI; `make demo` runs the main job; `make help` lists the targets.
 PYTHON ?= python3
 # the kit tools' Python, which has the klayout module (set on this machine; this is its path)
 PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
-BENCH ?= sine
+# the configurations whose benches `make sim` runs, searched in this order
+SIM_CONFIGS = signoff/sdm.toml signoff/int1.toml benches/design.toml benches/long.toml benches/crossings.toml benches/demo.toml
 
-.PHONY: all setup check test layout layout-png signoff pending demo sim design budget cases datasheet clean
+.PHONY: all help setup check test layout layout-png signoff pending demo sim sim-bench sine-long design budget cases datasheet clean
 
 # the real-number model (target model: build/model/model_tb), the logic's benches and its flow
 include model/model.mk
 include logic/logic.mk
 include flow/flow.mk
+include benches/crossings.mk
 
 all: check
+
+help:
+	@echo "make setup         Python packages the scripts and tests import (under a minute)"
+	@echo "make demo          the modulator converting on transistors at tt: three DC inputs, 128"
+	@echo "                   decisions each, beside the model (about 7 minutes on 4 free cores)"
+	@echo "make check         the README's test command: unit tests, pending list, layout, model and"
+	@echo "                   signoff run on every configuration in signoff/ (see README for its time)"
+	@echo "make test          unit tests of the scripts, the model and the logic (about 1 minute)"
+	@echo "make sim BENCH=b   one bench at CORNER (default tt) from whichever configuration lists it:"
+	@echo "                   $(SIM_CONFIGS)"
+	@echo "make sine-long     the 4096-decision sine record at tt beside the model (about 3 hours)"
+	@echo "make design        ron, phases and ota2_dc at the four corners (about 10 minutes)"
+	@echo "make crossings     each block's shortest bench at the crossings, doc/crossings.md (about 20 minutes)"
+	@echo "make layout        the drawn core's GDS into build/gds (seconds); layout-png its pictures"
+	@echo "make model         the real-number model's binary (about 15 seconds)"
+	@echo "make flow          the logic through the stock OpenROAD flow (about 5 minutes)"
+	@echo "make budget        the error budget, doc/budget.md (about 6 minutes on 5 cores, silent)"
+	@echo "make datasheet RUN=\"...\"   doc/datasheet.md from the last whole signoff run"
 
 # Python packages the scripts and tests import (the EDA tools come with the machine)
 setup:
@@ -27,8 +47,12 @@ check: test pending layout model signoff
 test:
 	$(PYTHON) -m pytest -q
 
-# the drawn core (bias, ota1, int1_caps and the top int1) from its klayout.db script, into build/gds
-layout:
+# the drawn core (bias, ota1, int1_caps and the top int1) from its klayout.db script, into build/gds;
+# rebuilt only when the script is newer, so that a run in progress never reads a GDS being rewritten
+GDS = build/gds/bias.gds build/gds/ota1.gds build/gds/int1_caps.gds build/gds/int1.gds
+layout: $(GDS)
+
+$(GDS) &: layout/int1.py
 	$(PYTHON_EXE) layout/int1.py
 
 # the README's pictures of the drawn core (generated files, doc/img/int1_core.png, int1_caps.png)
@@ -43,13 +67,27 @@ signoff: layout model
 pending:
 	@echo "== signoff/pending (unmet rows, parts not built yet)"; cat signoff/pending
 
-# the main job: the whole modulator on transistors at the typical corner, a -3.5 dBFS tone
-demo: layout
-	signoff sim signoff/sdm.toml sine --corner tt
+# the main job: the whole modulator on transistors at the typical corner, converting three DC
+# inputs beside the real-number model (benches/demo.toml)
+demo: layout model
+	@echo "== demo: the whole modulator on transistors at tt (drawn int1 leaves extracted), DC inputs"
+	@echo "   -0.5, +0.25 and +0.5 FS, 128 decisions each, three parallel ngspice runs, and the model"
+	@echo "   on the same inputs with its parameters from this corner's block decks"
+	signoff sim benches/demo.toml demo --corner tt --samples 0
 
 # one bench at one corner while designing: make sim BENCH=gres CORNER=ss_cold
-sim: layout
-	signoff sim signoff/sdm.toml $(BENCH) --corner $(CORNER) --samples 0
+sim: sim-bench layout model
+	@config=$$(for c in $(SIM_CONFIGS); do grep -qx 'name = "$(BENCH)"' $$c && echo $$c && break; done); \
+	  test -n "$$config" || { echo "no configuration lists a bench $(BENCH): $(SIM_CONFIGS)"; exit 2; }; \
+	  echo "signoff sim $$config $(BENCH) --corner $(CORNER) --samples 0"; \
+	  signoff sim $$config $(BENCH) --corner $(CORNER) --samples 0
+
+sim-bench:
+	@test -n "$(BENCH)" || { echo "make sim needs BENCH=name (make help lists where benches live)"; exit 2; }
+
+# the 4096-decision sine record at tt beside the model on the same input (outside CI, review F11)
+sine-long: layout model
+	signoff sim benches/long.toml sine_long --corner tt --samples 0
 
 # design benches with no row (ron, phases, ota2_dc), at every corner
 design:

@@ -1,5 +1,5 @@
 comp: StrongARM comparator offset (bisection), decision time at 10 mV overdrive, supply current
-* Clock = p1 from an hd buffer (0.2 ns edges, 100 ohm); inputs vcm +/- vd/2 through 100 ohm
+* Clock (pc in the modulator) from an hd buffer (0.2 ns edges, 100 ohm); inputs vcm +/- vd/2 through 100 ohm
 * a side; y/yb load: the two dac cells of the modulator (with Cs1 and Cdac2 on their
 * outputs) and the dout flop's D pin. offset_mv: vd at which y flips, by 12-step
 * bisections over +/-60 mV (resolution 0.03 mV), from either previous decision.
@@ -49,6 +49,8 @@ save v(vdd) v(y) v(yb) v(clk) v(d1p) v(vrefp) i(vdd)
 *     first p1 with vd +/-150 mV sets y, the second p1 (166 ns) tests vd (y read at
 *     175 ns); offset_mv is the mean of the two trip points, hyst_mv their difference
 *     (the memory of the last y). Vectors used across tran runs are made first.
+*     The bisection and reset runs read levels only, so their steps may grow to 2 ns. The
+*     timing run keeps 0.1 ns for its crossings.
 let pre = 150m
 let ntrip = 0
 let trip1 = 0
@@ -72,7 +74,7 @@ while ntrip lt 2
     let hn = -vd/2
     alter vdp dc = $&hp
     alter vdn dc = $&hn
-    tran 0.1n 175n
+    tran 2n 175n
     let yl = v(y)[length(v(y)) - 1]
     let vh = v(vdd)[0]/2
     if yl gt vh
@@ -140,7 +142,7 @@ alter @vsp[pulse] = [ 0 0 127n 1n 1n 155.25n 312.5n ]
 alter @vsn[pulse] = [ 0 0 127n 1n 1n 155.25n 312.5n ]
 let vh = v(vdd)[0]
 alter @vrb[pwl] = [ 0 0 401.3n 0 401.5n $&vh 2u $&vh ]
-tran 0.1n 560n
+tran 2n 560n
 let h = v(vdd)[0]/2
 meas tran yr1 find v(y) at=236n
 meas tran ybr1 find v(yb) at=236n

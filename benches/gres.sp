@@ -32,7 +32,7 @@ gres: realised resonator coefficient g (signed), gr, c1, b1, b2, eps1, eps2 of i
 * charge ratios, not by the edges' timing.
 .include ../netlist/int1.spice
 .include ../netlist/int2.spice
-.option reltol=1e-4
+.option klu
 .param tc = 156.25n td = 1n tnov = 2.5n tr = 0.2n
 * cycle k starts at tc/4 + k tc (Phi1 first); the stimulus for cycle k starts mid-Phi2 of k-1
 .func ts(k) {tc/4 + (k - 0.25)*tc}
@@ -55,6 +55,9 @@ vp2b  p2b_s  0 pulse({vdd} 0 {tc*3/4+td+tnov}   {tr} {tr} {tc/2-td-tnov-tr} {tc}
 vp2d  p2d_s  0 pulse(0 {vdd} {tc*3/4+2*td+tnov} {tr} {tr} {tc/2-td-tnov-tr} {tc})
 vp2db p2db_s 0 pulse({vdd} 0 {tc*3/4+2*td+tnov} {tr} {tr} {tc/2-td-tnov-tr} {tc})
 rp1   p1_s   p1   50
+* the comparator's clock pc (logic: rises 0.6 ns after p2d falls, falls with p1)
+vpc   pc_s   0 pulse(0 {vdd} {tc/4+td+0.6n} {tr} {tr} {tc/2-td-0.6n-tr} {tc})
+rpc   pc_s   pc   50
 rp1b  p1b_s  p1b  50
 rp1d  p1d_s  p1d  50
 rp1db p1db_s p1db 50
@@ -113,13 +116,13 @@ xint1 vdd vss xp xn d1p d1n w2p w2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 xint2 vdd vss v1p v1n d2p d2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
 * int2's loads in the loop: the comparator, and int1's Cg (one Cu a side, sampled in Phi1)
-xcomp vdd vss v2p v2n p1 rstb yc ycb comp
+xcomp vdd vss v2p v2n pc rstb yc ycb comp
 clv2p v2p vss 25f
 clv2n v2n vss 25f
 
 .control
 save v(v1p) v(v1n) v(v2p) v(v2n) v(w2p) v(w2n)
-tran 1n 5.274e-06
+tran 2n 5.274e-06
 let v1 = v(v1p) - v(v1n)
 let v2 = v(v2p) - v(v2n)
 let w2 = v(w2p) - v(w2n)

@@ -5,8 +5,10 @@ ota1_ac: loop gain and phase margin of OTA1 in its Phi2 integrator network
 * signal, so the operating point and all loading stay as in the closed integrator; the gate side is
 * high-impedance against the summing node, so T = -v(return)/v(injected) is accurate.
 * DC: the integrator has no DC feedback, so 1e12 H chokes from each output to its summing node
-* (bench only, open at AC) set the DC point; the held cmfb level is bisected (30 steps) until the
-* output CM is vcm +/- 10 mV (finding R8); the bench fails with no figure otherwise.
+* (bench only, open at AC) set the DC point; the held cmfb level is searched until the output CM is
+* within 10 uV of vcm (finding R8), by bisection until the CM has been seen on both sides of vcm
+* and then false position, at most 30 operating points. The bench fails with no figure unless the
+* CM ends within vcm +/- 10 mV.
 vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ibias {ibias}
@@ -49,20 +51,42 @@ xo vdd vss inp inn outp outn vcm vbn vbnc vbp vbpc cmfb p1 p1b p2 p2b ota1
 .control
 let lo = 0.2
 let hi = 1.5
-let k = 0
 let x = 0
 let cm = 0
 let vcmv = 0
+let elo = 0
+let ehi = 0
+let side = 0
+let k = 0
 while k < 30
-  let x = (lo+hi)/2
+  let x = (lo + hi)/2
+  if elo > 0
+    if ehi < 0
+      let x = lo + elo*(hi - lo)/(elo - ehi)
+    end
+  end
   alter vcf dc = x
   op
   let cm = (v(outp)+v(outn))/2
   let vcmv = v(vcm)
-  if cm > vcmv
+  let err = cm - vcmv
+  if abs(err) < 1e-5
+    break
+  end
+  if err > 0
     let lo = x
+    let elo = err
+    if side = 1
+      let ehi = ehi/2
+    end
+    let side = 1
   else
     let hi = x
+    let ehi = err
+    if side = -1
+      let elo = elo/2
+    end
+    let side = -1
   end
   let k = k + 1
 end

@@ -1,11 +1,12 @@
 ota1_dc: least small-signal differential gain of OTA1 over +/-0.5 V differential output
 * The OTA is biased by the bias cell from the bench current IBIAS. Its cmfb node is held by a
-* bench source whose level is found by bisection (30 steps, at every output level) until the
-* operating point's output CM is vcm +/- 10 mV (finding R8). The differential output level is
+* bench source whose level is searched at every output level until the output CM is within
+* 10 uV of vcm (finding R8): bisection until the CM has been seen on both sides of vcm, then
+* false position, at most 30 operating points. The differential output level is
 * set by a bench-side servo (ideal elements, bench only): an ideal amplifier drives the inputs
 * through a 1e12 H choke, so it acts at DC only; the AC test signal enters through 1 F.
 * Gain is taken at 1 Hz at 11 levels, -0.5 ... +0.5 V. The bench prints no gain figure and exits
-* with an error when any level misses the CM window.
+* with an error when any level ends outside vcm +/- 10 mV.
 vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ibias {ibias}
@@ -16,7 +17,7 @@ vp1 p1 0 {vdd}
 vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
-* held CMFB control level (bisected)
+* held CMFB control level (searched)
 vcf cmfb 0 0.6
 * DC servo: sv = 10*(target - v(outp)+v(outn)); inputs = vcm +/- sv/2 through the chokes
 vtgt tgt 0 0
@@ -43,28 +44,57 @@ let cms = vector(11)
 let cfs = vector(11)
 let bad = 0
 let vcmv = 0
+let xlast = 0
 let j = 0
 while j < nlev
   let vt = -0.5 + 0.1*j
   alter vtgt dc = vt
+  * cmfb search: the whole range at the first level, the last level's cmfb +/- 1 mV after it
   let lo = 0.2
   let hi = 1.5
+  if j > 0
+    let lo = xlast - 1e-3
+    let hi = xlast + 1e-3
+  end
+  let elo = 0
+  let ehi = 0
+  let side = 0
   let k = 0
   while k < 30
-    let x = (lo+hi)/2
+    let x = (lo + hi)/2
+    if elo > 0
+      if ehi < 0
+        let x = lo + elo*(hi - lo)/(elo - ehi)
+      end
+    end
     alter vcf dc = x
     op
     let cm = (v(outp)+v(outn))/2
-    if cm > v(vcm)
+    let err = cm - v(vcm)
+    if abs(err) < 1e-5
+      break
+    end
+    if err > 0
       let lo = x
+      let elo = err
+      if side = 1
+        let ehi = ehi/2
+      end
+      let side = 1
     else
       let hi = x
+      let ehi = err
+      if side = -1
+        let elo = elo/2
+      end
+      let side = -1
     end
     let k = k + 1
   end
   let cms[j] = cm
   let vcmv = v(vcm)
   let cfs[j] = x
+  let xlast = x
   if abs(cm - vcmv) > 0.01
     let bad = bad + 1
   end

@@ -1,6 +1,6 @@
 ota1_noise: OTA1 input-referred noise density (.noise) and output limits, for the model
 * Design bench (no locked row; the model bench runs it through sdm/blockruns.py). The bench of
-* ota1_dc (bias cell from IBIAS, cmfb held by a bench source bisected until the output CM is vcm,
+* ota1_dc (bias cell from IBIAS, cmfb held by a bench source searched until the output CM is vcm,
 * a DC-only servo through 1e12 H chokes setting the differential output; ideal elements, bench
 * only) at zero differential output, then:
 *   sn_v2hz: the input-referred noise density at 1 MHz, V^2/Hz differential (the input source
@@ -11,7 +11,7 @@ ota1_noise: OTA1 input-referred noise density (.noise) and output limits, for th
 *   sn_inband_uv: the input-referred noise integrated over 1 kHz..200 kHz, uV rms (flicker
 *     included), printed for the datasheet.
 *   clip_v: the least |differential output| with the servo asking for +/-1.6 V (beyond reach)
-*     at one twentieth of its gain, so that the inputs stay within tens of mV; cmfb re-bisected
+*     at one twentieth of its gain, so that the inputs stay within tens of mV; cmfb searched again
 *     there. The model clips v1 at this level.
 * The default solver: KLU breaks .noise (tools notes).
 vdd vdd 0 {vdd}
@@ -24,7 +24,7 @@ vp1 p1 0 {vdd}
 vp1b p1b 0 0
 vp2 p2 0 0
 vp2b p2b 0 {vdd}
-* held CMFB control level (bisected)
+* held CMFB control level (searched)
 vcf cmfb 0 0.6
 * DC servo: sv = 10*(target - v(outp)+v(outn)); inputs = vcm +/- sv/2 through the chokes
 vtgt tgt 0 0
@@ -43,20 +43,44 @@ rsn in inn 100
 vo vdd vddo 0
 xo vddo vss inp inn outp outn vcm vbn vbnc vbp vbpc cmfb p1 p1b p2 p2b ota1
 .control
-* cmfb level for output CM = vcm at the present servo target (30-step bisection)
+* cmfb level for output CM = vcm at the present servo target: bisection until the CM has been
+* seen on both sides of vcm, then false position, until it is within 10 uV (at most 30 points)
 let vcmv = 0
 let lo = 0.2
 let hi = 1.5
+let elo = 0
+let ehi = 0
+let side = 0
 let k = 0
 while k < 30
-  let x = (lo+hi)/2
+  let x = (lo + hi)/2
+  if elo > 0
+    if ehi < 0
+      let x = lo + elo*(hi - lo)/(elo - ehi)
+    end
+  end
   alter vcf dc = x
   op
+  let cm = (v(outp)+v(outn))/2
   let vcmv = v(vcm)
-  if (v(outp)+v(outn))/2 > vcmv
+  let err = cm - vcmv
+  if abs(err) < 1e-5
+    break
+  end
+  if err > 0
     let lo = x
+    let elo = err
+    if side = 1
+      let ehi = ehi/2
+    end
+    let side = 1
   else
     let hi = x
+    let ehi = err
+    if side = -1
+      let elo = elo/2
+    end
+    let side = -1
   end
   let k = k + 1
 end
@@ -93,15 +117,39 @@ while j < 2
   alter vtgt dc = vt
   let lo = 0.2
   let hi = 1.5
+  let elo = 0
+  let ehi = 0
+  let side = 0
   let k = 0
   while k < 30
-    let x = (lo+hi)/2
+    let x = (lo + hi)/2
+    if elo > 0
+      if ehi < 0
+        let x = lo + elo*(hi - lo)/(elo - ehi)
+      end
+    end
     alter vcf dc = x
     op
-    if (v(outp)+v(outn))/2 > v(vcm)
+    let cm = (v(outp)+v(outn))/2
+    let vcmv = v(vcm)
+    let err = cm - vcmv
+    if abs(err) < 1e-5
+      break
+    end
+    if err > 0
       let lo = x
+      let elo = err
+      if side = 1
+        let ehi = ehi/2
+      end
+      let side = 1
     else
       let hi = x
+      let ehi = err
+      if side = -1
+        let elo = elo/2
+      end
+      let side = -1
     end
     let k = k + 1
   end

@@ -4,9 +4,10 @@ ota2_ac: loop gain and phase margin of OTA2 in its integrator network, Phi2 (pm_
 * summing node and the OTA input pin carry the AC signal, so the operating point and the loading stay
 * those of the closed integrator. T = -v(return)/v(injected).
 * DC: 1e12 H chokes from each output to its summing node (bench only, open at AC) set the DC point;
-* the held cmfb level is bisected (30 steps) in each phase until the output CM is vcm +/- 10 mV
-* (finding R8); the bench fails with no figure otherwise.
-* Loads on v2: the comparator (comp cell, clk = p1: reset in Phi2, evaluating in Phi1) in both
+* the held cmfb level is searched in each phase until the output CM is within 10 uV of vcm (finding
+* R8), by bisection until the CM has been seen on both sides of vcm and then false position, at
+* most 30 operating points. The bench fails with no figure unless both end within vcm +/- 10 mV.
+* Loads on v2: the comparator (comp cell, clock pc: reset in Phi2, evaluating in Phi1; tied to p1 here) in both
 * phases; in Phi1 also int1's Cg (1 Cu per side, crossed, sampling v2) and int2's own Cd (inside
 * int2_caps).
 vdd vdd 0 {vdd}
@@ -81,17 +82,39 @@ while ph < 2
   end
   let lo = 0.2
   let hi = 1.5
+  let elo = 0
+  let ehi = 0
+  let side = 0
   let k = 0
   while k < 30
-    let x = (lo+hi)/2
+    let x = (lo + hi)/2
+    if elo > 0
+      if ehi < 0
+        let x = lo + elo*(hi - lo)/(elo - ehi)
+      end
+    end
     alter vcf dc = x
     op
     let cm = (v(outp)+v(outn))/2
     let vcmv = v(vcm)
-    if cm > vcmv
+    let err = cm - vcmv
+    if abs(err) < 1e-5
+      break
+    end
+    if err > 0
       let lo = x
+      let elo = err
+      if side = 1
+        let ehi = ehi/2
+      end
+      let side = 1
     else
       let hi = x
+      let ehi = err
+      if side = -1
+        let elo = elo/2
+      end
+      let side = -1
     end
     let k = k + 1
   end

@@ -12,6 +12,7 @@ ota2_settle: int2's Phi2 step response, for the model's OTA2 slew rate and time 
 .include ../netlist/int1.spice
 .include ../netlist/int2.spice
 .option reltol=1e-4
+.option klu
 .param tc = 156.25n tscale = 1 td = 1n tnov = 4n tr = 0.2n
 .param tcs = {tc*tscale}
 * cycle k starts at tcs/4 + k tcs (Phi1 first); the stimulus for cycle k starts mid-Phi2 of k-1
@@ -39,6 +40,9 @@ vp2b  p2b_s  0 pulse({vdd} 0 {tcs*3/4+td+tnov}   {tr} {tr} {tcs/2-td-tnov-tr} {t
 vp2d  p2d_s  0 pulse(0 {vdd} {tcs*3/4+2*td+tnov} {tr} {tr} {tcs/2-td-tnov-tr} {tcs})
 vp2db p2db_s 0 pulse({vdd} 0 {tcs*3/4+2*td+tnov} {tr} {tr} {tcs/2-td-tnov-tr} {tcs})
 rp1   p1_s   p1   50
+* the comparator's clock pc (logic: rises 0.6 ns after p2d falls, falls with p1)
+vpc   pc_s   0 pulse(0 {vdd} {tcs/4+td+0.6n} {tr} {tr} {tcs/2-td-0.6n-tr} {tcs})
+rpc   pc_s   pc   50
 rp1b  p1b_s  p1b  50
 rp1d  p1d_s  p1d  50
 rp1db p1db_s p1db 50
@@ -91,7 +95,7 @@ xint1 vdd vss xp xn d1p d1n w2p w2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 xint2 vdd vss v1p v1n d2p d2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
 * int2's loads in the loop: the comparator, and int1's Cg (one Cu a side, sampled in Phi1)
-xcomp vdd vss v2p v2n p1 rstb yc ycb comp
+xcomp vdd vss v2p v2n pc rstb yc ycb comp
 clv2p v2p vss 25f
 clv2n v2n vss 25f
 
@@ -102,7 +106,7 @@ let tc = 156.25e-9
 let t0 = tc/4 + 10.45*tc
 let t1 = tc/4 + 11*tc
 let tstop = t1 + 5e-9
-tran 0.5n $&tstop
+tran 1n $&tstop
 let v2 = v(v2p) - v(v2n)
 meas tran s0 find v2 at=$&t0
 meas tran s1 find v2 at=$&t1
@@ -124,14 +128,14 @@ set tau_ns = $&tau_ns
 set tw_ns = $&tw_ns
 set s0 = $&s0
 set s1 = $&s1
-* run 2: every phase 4x as long
+* run 2: every phase 4x as long, and so is the step limit (it reads levels, not crossings)
 alterparam tscale = 4
 reset
 let tcs = 4*tc
 let t0 = tcs/4 + 10.45*tcs
 let t1 = tcs/4 + 11*tcs
 let tstop = t1 + 5e-9
-tran 0.5n $&tstop
+tran 4n $&tstop
 let v2 = v(v2p) - v(v2n)
 meas tran l0 find v2 at=$&t0
 meas tran l1 find v2 at=$&t1

@@ -19,7 +19,7 @@ vy    y0 0 pulse(0 {vdd} 30n 0.2n 0.2n 156.05n 312.5n)
 ry    y0 y1 100
 xby   y1 0 0 vddb vddb y sky130_fd_sc_hd__buf_1
 
-xdut  vdd 0 clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout logic
+xdut  vdd 0 clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout pc logic
 
 * loads: TG gates of the switch arrays (~80 fF per phase and complement, per reset line)
 cl1 p1   0 80f
@@ -33,9 +33,11 @@ cl8 p2db 0 80f
 cl9 rst  0 80f
 cl10 rstb 0 80f
 cl11 dout 0 10f
+* comparator clock: the StrongARM's clock gates (~6 fF) and the top-level wire (5 fF)
+cl12 pc   0 11f
 
 .control
-save v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rst) v(rst_n) v(dout) i(vdd)
+save v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rst) v(rst_n) v(dout) v(pc) i(vdd)
 * max step 0.1 ns: edges are read to some +/-30 ps (0.5 ns gave +/-0.2 ns); pulse times are
 * literals and the max step is no 10-20 ps divisor of them (ngspice stalls at such a breakpoint)
 tran 0.1n 1900n
@@ -79,6 +81,13 @@ echo "dly_p2_p2d_ns = $&dly_p2_p2d_ns"
 echo "win_p2_ns = $&win_p2_ns"
 echo "width_p1_ns = $&width_p1_ns"
 echo "skew_p1b_ps = $&skew_p1b_ps"
+* comparator clock in cycle 6: pc rises after p2d falls and ahead of p1
+meas tran t_p2df6 when v(p2d)=$&h fall=1 td=$&t6
+meas tran t_pcr   when v(pc)=$&h  rise=1 td=$&t6
+let pc_lag_ns = (t_pcr - t_p2df6)*1e9
+let pc_lead_ns = (t_p1r - t_pcr)*1e9
+echo "pc_lag_ns = $&pc_lag_ns"
+echo "pc_lead_ns = $&pc_lead_ns"
 * reset release: rst falls between a p1 fall and the next p2 rise
 meas tran t_rstf when v(rst)=$&h fall=1
 let tw = t_rstf - 10n

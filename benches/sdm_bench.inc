@@ -37,3 +37,5 @@ xdut vdd vss clk rst_n xp xn vrefp vrefn vcm ibias dout y sdm
 cdout dout vss 5f
 * KLU sparse solver: 1.4x faster than the default on this ~560-MOSFET circuit (60-clock probe runs)
 .option klu
+* ngspice's own counts (iterations, time points, CPU seconds), printed by the decks' rusage
+.option acct

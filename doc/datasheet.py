@@ -31,16 +31,8 @@ from sdm.plot_spectrum import plot  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 CONDITIONS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -40 C", "ss_hot": "ss, 1.7 V, 85 C",
               "ff_cold": "ff, 1.9 V, -40 C"}
-# the source of each bench's figures: (when every cell of the bench is drawn and extracted, when
-# some cell of it is still a schematic)
-SOURCE = {
-    "model": "model (parameters from block runs at the corner, int1 extracted)",
-    "gres": "extracted int1", "ota1_settle": "extracted int1", "dc": "extracted int1",
-    "startup": "extracted int1", "sine": "extracted int1", "ota1_dc": "extracted layout",
-    "ota1_ac": "extracted layout", "ota2_ac": "schematic", "comp": "schematic",
-    "logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)",
-    "flow": "routed logic (OpenROAD, its slow and fast Liberty corners)",
-}
+# benches whose figures come from no SPICE netlist of the cells (their run records no cells)
+NOT_SPICE = {"logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)"}
 FOOT = {
     "comp_offset": "sigma of 20 mismatch samples at tt",
     "int1_area": "the int1_caps array; the abutted top with ota1 and bias is 184.4 x 118.0 um",
@@ -50,7 +42,43 @@ FOOT = {
 }
 # benches that run once, with no process corner: their figure stands in the tt column, marked
 ONCE = {"logic_tb", "logic_reset", "flow"}
-ROW_SOURCE = {"flow_gap": "routed logic (OpenROAD, SPEF wire loads) driving int1 (extracted), int2 and comp (schematics) at ff_cold"}
+CELL_LINE = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
+
+
+def bench_cells(spec: Path, bench: str) -> tuple[list[str], list[str]]:
+    """The IP's cells that a bench's runs simulated, extracted and schematic, from each run's own
+    cells.spice (signoff writes one per run, a comment line per cell saying whether Magic extracted
+    it). Kit cells (sky130_fd_sc_hd__*) are left out; every run of the bench must agree."""
+    runs = sorted((spec / bench).glob("*/cells.spice"))
+    if not runs:
+        raise SystemExit(f"{spec / bench}: no run recorded its cells (cells.spice)")
+    seen = set()
+    for path in runs:
+        ext, sch = [], []
+        for ln in path.read_text().splitlines():
+            m = CELL_LINE.match(ln)
+            if m and not m.group(1).startswith("sky130_"):
+                (ext if m.group(2) else sch).append(m.group(1))
+        seen.add((tuple(ext), tuple(sch)))
+    if len(seen) != 1:
+        raise SystemExit(f"{spec / bench}: its runs simulated different cells: {sorted(seen)}")
+    ext, sch = seen.pop()
+    return list(ext), list(sch)
+
+
+def source(spec: Path, bench: str) -> str:
+    """A row's source: the model, RTL, routed logic or the cells simulated, extracted or not."""
+    if bench in NOT_SPICE:
+        return NOT_SPICE[bench]
+    ext, sch = bench_cells(spec, bench)
+    cells = "; ".join(part for part in (
+        ("extracted: " + ", ".join(ext)) if ext else "",
+        ("schematic: " + ", ".join(sch)) if sch else "") if part)
+    if bench == "model":
+        return f"model, parameters from block runs at the corner ({cells})"
+    if bench == "flow":
+        return f"routed logic (OpenROAD, SPEF wire loads) driving {cells}"
+    return cells
 
 
 def table_rows(spec: Path) -> list[dict]:
@@ -115,15 +143,14 @@ def config_table(name: str, build: Path) -> list[str]:
                 vs = sorted(float(g["value"]) for g in at)
                 cells.append(f"{vs[0]:.4g} … {vs[-1]:.4g} ({len(vs)} samples)")
         src = ("drawn layout" if bench.startswith("$") or row["figure"].endswith("area_um2")
-               else ROW_SOURCE.get(row["name"]) or SOURCE.get(bench, ""))
-        if not src:
-            raise SystemExit(f"no source named for bench {bench}")
-        if got[0]["netlist"] == "configured" and src.startswith("extracted int1"):
-            src = "extracted layout"
+               else source(spec, bench))
         unit = f" {t['unit']}" if t["unit"] else ""
         note = f" ({FOOT[row['name']]})" if row["name"] in FOOT else ""
+        # signoff's table says "met on the schematic" wherever a bench holds a schematic cell;
+        # the source column names those cells, so the status keeps signoff's verdict word only
+        status = re.sub(r"\s+on the schematic\b", "", t["status"])
         out.append(f"| {t['about']}{note} | {t['limit'] or 'reported'}{unit} | " + " | ".join(cells)
-                   + f" | {src} | {t['status']} |")
+                   + f" | {src} | {status} |")
     return out
 
 
@@ -203,11 +230,12 @@ def main() -> int:
           "      clk ->[ logic: non-overlapping Phi1 Phi1d Phi2 Phi2d, reset release ]-- phases to every switch",
           "      ibias ->[ bias ]-- to both OTAs", "",
           "## Every row at every corner", "",
-          "Sources: **model**, the real-number model (model/sdm_model.sv) with its parameters from "
-          "block runs at the same corner; **extracted layout**, every cell of the bench drawn and "
-          "extracted (capacitance only); **extracted int1**, bias, ota1 and int1_caps extracted, "
-          "the other blocks of the bench still schematics; **schematic**; **RTL**; **routed logic**. "
-          "Status is signoff's word; only SIGNOFF PASS is signed off.", "",
+          "The source column is read from each bench's own runs: signoff records, for every run, "
+          "the netlist of each cell it simulated and whether Magic extracted it from the layout "
+          "(capacitance only). The model's rows name the cells of the block runs that set its "
+          "parameters. Status is signoff's verdict (its table adds \"on the schematic\" wherever "
+          "a bench holds a schematic cell, which the source column names); only SIGNOFF PASS is "
+          "signed off.", "",
           "### signoff/sdm.toml", ""] + config_table("sdm", build) + [
           "", "### signoff/int1.toml (the drawn leaves alone)", ""] + config_table("int1", build) + [
           "", "## Model parameters at tt", "",

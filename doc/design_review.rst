@@ -2,7 +2,8 @@ Design review
 =============
 
 The project's one review document: the review table (the design review of the plan, findings R1
-to R10, and the design review of the first cut, F1 to F4), each finding with the test or run in
+to R10, the design review of the first cut, F1 to F4, and of the drawn core, the model and the
+logic, F5 to F11), each finding with the test or run in
 this project that answers it and its result; then the cases of the second review of the plan.
 
 Review table
@@ -53,7 +54,7 @@ figures, extracted where the first integrator is drawn.
      - schematic, ss_cold: worst 24.7 kΩ (1/1 µm, vcm switches of 25 fF caps), 3.8 kΩ (6/6 µm, summing node); a regular-Vt TG measured 196 kΩ there
    * - R8
      - holding cmfb at a transient's value leaves the operating point undefined
-     - ``ota1_dc``, ``ota1_ac``, ``ota2_ac``, ``ota2_dc`` bisect the held cmfb level (30 steps) until the output CM is vcm ± 10 mV at each output level, print it, and quit with an error when not reached (checked with a forced miss)
+     - ``ota1_dc``, ``ota1_ac``, ``ota2_ac``, ``ota2_dc`` search the held cmfb level (bisection until the CM has been seen on both sides of vcm, then false position; at most 30 operating points) until the output CM is vcm ± 10 mV at each output level, print it, and quit with an error when not reached (checked with a forced miss)
      - schematic: CM within 0.004 mV of vcm at every corner
    * - R9
      - no run-time budget
@@ -79,6 +80,34 @@ figures, extracted where the first integrator is drawn.
      - two document folders, doc and docs; R5 named a two-flop synchroniser where logic has one flop
      - one folder, ``doc/``: the budget, the failure notes and the plots moved there, the review table joined to the cases in this document; every path updated (README, Makefile, ``sdm/plot_spectrum.py``, ``budget/budget.py``); R5 corrected
      - a recursive grep for the old folder's path (docs and a slash, .git left out) finds nothing; ``python3 -m pytest -q`` passes
+   * - F5
+     - the agreement row cannot tell a right model from a wrong one: with ε2 negated, ε2 = 0 or c1 = 0.7 the three 256-decision means are unchanged
+     - the dc transients save the held v1 and v2 of every decision; ``sdm/trajectory.py`` compares them with the model's states on the same inputs from the same reset (noise estimate off), up to the first differing decision; the project row ``trajectory`` (``dc.traj_rms_pct`` ≤ 2 %) at every corner; ``tests/test_trajectory.py`` holds the model with ε2 negated and with c1 = 0.7 against the row on the dc bench's own tt records (``tests/cases/dc_records_tt.txt``)
+     - extracted int1, ``signoff sim`` of dc at tt: 0.28 to 0.59 % with the model's own parameters (first differing decision 42 to 100); on the same records ε2 negated reads 17 to 55 %, c1 = 0.7 28 to 54 %, ε2 = 0 16 to 32 %, b2 10 % low 23 to 35 %, gr doubled 6 to 24 %: both test cases fail the row as they must; CI: RESULT_TRAJ
+   * - F6
+     - the Icarus reset test cannot fail on a missing reset
+     - ``logic/tb/logic_reset_tb.sv``: clock held low from time 0 with rst_n low, checkpoints before any edge, values checked (rst = 1, rstb = 0, dout = 0 under reset; phases and pc as the zero-delay models give them; dout = y after release); the planted logic fault ``logic_no_reset`` (both flops without their asynchronous reset) in signoff/sdm.toml, failing ``spec:logic_reset``
+     - RTL: 0 of 1368 checks on the design; 58 on the patched copy (5 unknown, 53 wrong); the old test read 0 on the same copy; CI: RESULT_RESET
+   * - F7
+     - the model never sees a comparator offset
+     - the model bench runs the comparator deck with the kit's mismatch switched on and seed 1 (the first sample of ``comp_offset``) at its corner (``sdm/blockruns.py``, ``COMP_SEED``); the parameter file names the draw; the dc and sine benches keep the nominal comparator, because their transistor records have no mismatch
+     - schematic comparator, seed 1 at tt: 0.89 mV; CI: RESULT_VOS
+   * - F8
+     - the datasheet's source column is typed in
+     - ``doc/datasheet.py`` reads each bench's cells from its runs' own ``cells.spice`` (signoff marks every cell that Magic extracted) and fails when a bench's runs disagree; the status column keeps signoff's verdict and the source column names the schematic cells
+     - the datasheet of the CI run below
+   * - F9
+     - the crossings were never run
+     - ``make crossings`` (``benches/crossings.toml``, ``benches/crossings.py``): each block's shortest bench at ff 85 C 1.7 V, ss −40 C 1.7 V with res and cap low, ff −40 C 1.9 V with res and cap high, sf and fs at −40 C 1.7 V; ``doc/crossings.md``
+     - run after the comparator clock change: no miss and no failed run in 48 runs; least margins: OTA2 gain 55.6 dB at ff 85 C 1.7 V (plan figure 50 dB), a complement gap near 1.8 ns at ff −40 C 1.9 V (doc/crossings.md gives each figure); nothing listed in signoff/pending
+   * - F10
+     - the main job takes an hour and CI most of its limit
+     - block decks cut without moving their figures (step limits, KLU, a faster CMFB search; verification notes); the dc transients release after 12.6 clocks instead of 30.6; the dc and model block decks and the dc transients run at a lower scheduling priority than the sine record; the README's main job is three 128-decision DC records beside the model; simulator options and a leaner logic studied and measured
+     - RESULT_RUNTIME
+   * - F11
+     - the transistor loop may be worse than the model that carries the SNDR rows
+     - the sine bench prints the model's SNDR on the record's own input; ``make sine-long`` (4096 decisions at tt) against the model; the mechanism found: the comparator decided on p1's rise inside a kick of v2 that repeated the previous decision (failure notes, entry 43), mended by the comparator clock pc in the non-overlap gap; the project row ``decision_sign`` at every corner
+     - RESULT_SINE
 
 Second review of the plan
 -------------------------

@@ -20,7 +20,7 @@ export FAST_LIB_FILES = $(LIBDIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# About 30 cells (~500 um2): a 60 um square die holds the 15 pins and two met4/met5 straps.
+# About 30 cells (~500 um2): a 60 um square die holds the 16 pins and two met4/met5 straps.
 export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 5.52 5.44 54.74 54.4
 export PLACE_DENSITY = 0.35

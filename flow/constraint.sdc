@@ -33,8 +33,9 @@ set_input_delay 0 -clock clk [get_ports rst_n]
 # rst_n's release is re-timed by the release flop (above): no path from it is timed.
 set_false_path -from [get_ports rst_n]
 
-# y: the comparator's SR-latch output. The StrongARM evaluates while p1 is high (from D1 + D2,
-# about 3 ns, after clk rises), so y changes at the earliest 2 ns after clk rises and has settled
+# y: the comparator's SR-latch output. The StrongARM evaluates while pc is high (from D1 and two
+# more delay cells, 1.6 ns at the fast corner, after clk rises; its decision takes 0.46 ns or
+# more), so y changes at the earliest 2 ns after clk rises and has settled
 # 60 ns after it (a slow decision of a small input, 18 ns before clk falls); the dout flop samples
 # it at p2's start.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports y]
@@ -49,6 +50,8 @@ set_load 0.010 [get_ports dout]
 # Phase and reset outputs: clocks of the switch arrays, not data; their gaps are simulated on
 # the routed netlist at ff_cold (flow/gap.sp). Loads: ~80 fF of TG gates and wire each.
 set_load 0.080 [get_ports {p1 p1b p1d p1db p2 p2b p2d p2db rst rstb}]
+# pc: the comparator's clock gates (~6 fF) and a short wire
+set_load 0.011 [get_ports pc]
 
 # 5 % on-chip variation, early and late, on cells and nets, at both corners.
 set_timing_derate -early 0.95

@@ -7,9 +7,10 @@ gap: the ROUTED phase generator (flow's final netlist, extracted wire loads) dri
 *   logic_routed.spice  subckt logic_routed: 6_final.v as hd cell instances, every net with its
 *                       wire capacitance from 6_final.spef, lumped to vss
 * Loads as sdm.spice connects them: int1 and int2 take all eight phases and rst/rstb, comp takes
-* p1 and rstb; 15 fF a phase net for the top-level wire from the logic to the arrays (sdm.spice's
-* estimate: that wire is not drawn yet). Clock, rst_n and y through 100 ohm and hd buffers on
-* their own supply, as in benches/phases.sp. T = 156.25 ns; gaps read in cycles 4 to 9.
+* pc and rstb; 15 fF a phase net for the top-level wire from the logic to the arrays and 5 fF on
+* pc (sdm.spice's estimates: that wire is not drawn yet). Clock, rst_n and y through 100 ohm and
+* hd buffers on their own supply, as in benches/phases.sp. T = 156.25 ns; gaps read in cycles 4
+* to 9.
 .include models.spice
 .include cells.spice
 .include blocks.spice
@@ -35,7 +36,7 @@ vy    y0 0 pulse(0 {vdd} 30n 0.2n 0.2n 156.05n 312.5n)
 ry    y0 y1 100
 xby   y1 0 0 vddb vddb y sky130_fd_sc_hd__buf_1
 
-xdut  vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout logic_routed
+xdut  vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout pc logic_routed
 cwd   dout vss 10f
 
 * the loads: both integrators with their bias, x and both DACs at vcm (25 ohm a rail, 100 ohm
@@ -51,7 +52,7 @@ xint1 vdd vss xp xn d1p d1n v2p v2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int1
 xint2 vdd vss v1p v1n d2p d2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
-xcomp vdd vss v2p v2n p1 rstb yc ycb comp
+xcomp vdd vss v2p v2n pc rstb yc ycb comp
 cyc   yc  vss 10f
 cycb  ycb vss 10f
 * top-level wire from the logic to the switch arrays (sdm.spice's estimate)
@@ -63,9 +64,10 @@ cwp2   p2   vss 15f
 cwp2b  p2b  vss 15f
 cwp2d  p2d  vss 15f
 cwp2db p2db vss 15f
+cwpc   pc   vss 5f
 
 .control
-save v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rst)
+save v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rst) v(pc)
 * max step 0.1 ns, as benches/phases.sp (edges to some +/-30 ps)
 tran 0.1n 1580n
 let h = 0.5*v(vdd)[0]
@@ -77,6 +79,8 @@ let gmin_p1d_p2 = 1e3
 let gmin_p2d_p1 = 1e3
 let gmin_p1db_p2b = 1e3
 let gmin_p2db_p1b = 1e3
+let pc_lead_ns = 1e3
+let pc_lag_ns = 1e3
 let k = 4
 while k lt 9
   let tk = t0 + k*tc
@@ -90,6 +94,9 @@ while k lt 9
   meas tran b3 when v(p2b)=$&h  fall=1 td=$&tk
   meas tran a4 when v(p2db)=$&h rise=1 td=$&tkh
   meas tran b4 when v(p1b)=$&h  fall=1 td=$&tkh
+  meas tran c1 when v(p2d)=$&h  fall=1 td=$&tk1
+  meas tran c2 when v(pc)=$&h   rise=1 td=$&tk1
+  meas tran c3 when v(p1)=$&h   rise=1 td=$&tk1
   let g1 = (b1 - a1)*1e9
   let g2 = (b2 - a2)*1e9
   let g3 = (b3 - a3)*1e9
@@ -105,6 +112,14 @@ while k lt 9
   end
   if g4 lt gmin_p2db_p1b
     let gmin_p2db_p1b = g4
+  end
+  let lag = (c2 - c1)*1e9
+  let lead = (c3 - c2)*1e9
+  if lag lt pc_lag_ns
+    let pc_lag_ns = lag
+  end
+  if lead lt pc_lead_ns
+    let pc_lead_ns = lead
   end
   let k = k + 1
 end
@@ -125,5 +140,7 @@ echo "gap_p2d_p1_ns = $&gmin_p2d_p1"
 echo "gap_p1db_p2b_ns = $&gmin_p1db_p2b"
 echo "gap_p2db_p1b_ns = $&gmin_p2db_p1b"
 echo "gap_min_ns = $&gap_min_ns"
+echo "pc_lead_ns = $&pc_lead_ns"
+echo "pc_lag_ns = $&pc_lag_ns"
 .endc
 .end

@@ -15,8 +15,9 @@
                        flow's own two-corner figures, printed as flow_report_*, mix corners)
 2. Turns the final Verilog into a SPICE subcircuit of the kit's hd cells, each net with its
    extracted wire capacitance from the flow's SPEF (lumped to vss), loads it with the real int1,
-   int2 and comp blocks, and simulates ten clocks at ff_cold (flow/gap.sp); prints the least
-   phase gap gap_min_ns and the four gaps of which it is the least.
+   int2 and comp blocks (comp clocked by pc), and simulates ten clocks at ff_cold (flow/gap.sp);
+   prints the least phase gap gap_min_ns and the four gaps of which it is the least, and pc's
+   least lead before p1's rise (pc_lead_ns) and least lag after p2d's fall (pc_lag_ns).
 Exits non-zero when a step, a report or a figure is missing.
 """
 import json, os, re, shutil, subprocess, sys, time
@@ -40,12 +41,13 @@ GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 2, 4, 5, 6, 7, 8, 9)}, 'xl3': '
        'xg1': 'nand2_1', 'xg1d': 'nand2_1', 'xg2': 'nor2_1', 'xg2d': 'nor2_1',
        'xp1': 'inv_4', 'xq1': 'inv_1', 'xp1b': 'inv_4', 'xp1d': 'inv_4', 'xq1d': 'inv_1',
        'xp1db': 'inv_4', 'xq2': 'inv_1', 'xp2': 'inv_4', 'xp2b': 'inv_4', 'xq2d': 'inv_1',
-       'xp2d': 'inv_4', 'xp2db': 'inv_4', 'xr1': 'inv_2', 'xr2': 'inv_1', 'xr3': 'inv_2'}
+       'xp2d': 'inv_4', 'xp2db': 'inv_4', 'xr1': 'inv_2', 'xr2': 'inv_1', 'xr3': 'inv_2',
+       'xgc': 'nand2_1', 'xpc': 'inv_1'}
 # Their nets, each with the set of (instance, pin) it must connect in the final netlist.
 GEN_NETS = {
-    'clk': {('xl1', 'A'), ('xg1', 'A'), ('xg2', 'A')}, 'l1': {('xl1', 'X'), ('xl2', 'A')},
+    'clk': {('xl1', 'A'), ('xg1', 'A'), ('xg2', 'A'), ('xgc', 'A')}, 'l1': {('xl1', 'X'), ('xl2', 'A')},
     'l2': {('xl2', 'X'), ('xl3', 'A')}, 'd1': {('xl3', 'X'), ('xl4', 'A'), ('xg1d', 'A'), ('xg2d', 'A')},
-    'l4': {('xl4', 'X'), ('xl5', 'A')}, 'l5': {('xl5', 'X'), ('xl6', 'A')},
+    'l4': {('xl4', 'X'), ('xl5', 'A')}, 'l5': {('xl5', 'X'), ('xl6', 'A'), ('xgc', 'B')},
     'l6': {('xl6', 'X'), ('xl7', 'A')}, 'l7': {('xl7', 'X'), ('xl8', 'A')},
     'l8': {('xl8', 'X'), ('xl9', 'A')},
     'd2': {('xl9', 'X'), ('xg1', 'B'), ('xg1d', 'B'), ('xg2', 'B'), ('xg2d', 'B')},
@@ -56,7 +58,8 @@ GEN_NETS = {
     'p1': {('xp1', 'Y')}, 'p1b': {('xp1b', 'Y')}, 'p1d': {('xp1d', 'Y')}, 'p1db': {('xp1db', 'Y')},
     'p2': {('xp2', 'Y')}, 'p2b': {('xp2b', 'Y')}, 'p2d': {('xp2d', 'Y')}, 'p2db': {('xp2db', 'Y')},
     'q': {('xr1', 'A'), ('xr2', 'A')}, 'qb': {('xr2', 'Y'), ('xr3', 'A')},
-    'rst': {('xr1', 'Y')}, 'rstb': {('xr3', 'Y')}}
+    'rst': {('xr1', 'Y')}, 'rstb': {('xr3', 'Y')},
+    'gcb': {('xgc', 'Y'), ('xpc', 'A')}, 'pc': {('xpc', 'Y')}}
 # Nets on which a flop's pin hangs too (g1b, g2 clock the flops; q is the release flop's Q).
 FLOP_NETS = {'g1b', 'g2', 'q'}
 
@@ -205,7 +208,7 @@ def check_generator(insts):
 
 KIT_CELLS = decks.KIT_CELLS
 NGSPICE = os.path.join(PDK, 'sky130A', 'libs.tech', 'ngspice')
-PORTS = 'vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout'.split()
+PORTS = 'vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout pc'.split()
 POWER = {'VPWR': 'vdd', 'VPB': 'vdd', 'VGND': 'vss', 'VNB': 'vss'}
 
 
@@ -302,7 +305,8 @@ def simulate_gaps(insts):
     open(os.path.join(run, 'gap.log'), 'w').write(r.stdout + r.stderr)
     print(f'gap_sim_s = {time.time() - t0:.1f}')
     figs = dict(re.findall(r'^(\w+_ns) = (\S+)', r.stdout, re.M))
-    if r.returncode or 'gap_min_ns' not in figs or re.search(r'^Error', r.stdout + r.stderr, re.M):
+    needed = ('gap_min_ns', 'pc_lead_ns', 'pc_lag_ns')
+    if r.returncode or any(k not in figs for k in needed) or re.search(r'^Error', r.stdout + r.stderr, re.M):
         fail(f'gap simulation failed (see {run}/gap.log)')
     for k, v in figs.items():
         print(f'{k} = {float(v):.3f}')

@@ -5,6 +5,11 @@
     python3 logic/bench.py reset   Icarus test with the kit's hd cell models
                                    (logic/tb/logic_reset_tb.sv); prints unknown_outputs = N
 
+The reset test's figure unknown_outputs counts one for each output check that reads x or z, and
+also one for each that reads a known value other than the expected one (the phases, rst and rstb
+at every check, dout under reset and after a release), so a flop that comes up known but wrong
+makes it non-zero too.
+
 Builds through logic/logic.mk into $SIGNOFF_DIR/logic (under signoff; each run builds from its own
 sources, a fault's patched copy too) or build/logic, runs the bench from the project's root and
 prints what it printed. Exits non-zero, without the figure, when a tool or file is missing, the

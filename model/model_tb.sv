@@ -5,7 +5,9 @@
 //   +out=FILE             decisions, records one after the other
 //   +n=N                  decisions a record (y[0] = +1, the reset state, is the first)
 //   +dc=X                 DC input of X (units of FS), or a sine:
-//   +amp_dbfs=A +bin=K [+phase=P]   x[i] = 10^(A/20) sin(2 pi K i / N + P)  (P in radians)
+//   +amp_dbfs=A +bin=K [+phase=P]   x[i] = 10^(A/20) sin(2 pi K i / N + P)  (P in radians), or
+//   +xfile=FILE           x[i] from FILE, one number a line, at least N lines (a transistor
+//                         record's own input samples)
 //   +records=M            M records in one run, record j with phase P + 2 pi j / M (a sine) or
 //                         the same DC; each starts from reset (the phase-averaged sweep runs its
 //                         phases as one run, to keep start-up small)
@@ -31,7 +33,9 @@ module model_tb;
         string trace;
         int n, records, k, fd, ft;
         real dc, amp_dbfs, phase, amp, ph;
-        bit is_dc;
+        real xs[$];
+        string xfile;
+        bit is_dc, is_file;
         localparam real TWO_PI = 6.283185307179586;   // the double nearest 2 pi (= 2 * numpy.pi)
         rst = 1'b1;
         x = 0.0;
@@ -40,7 +44,21 @@ module model_tb;
         if (!$value$plusargs("records=%d", records)) records = 1;
         if (records < 1) $fatal(1, "model_tb: +records must be >= 1");
         is_dc = $value$plusargs("dc=%f", dc);
-        if (!is_dc) begin
+        is_file = $value$plusargs("xfile=%s", xfile);
+        if (is_file) begin
+            int fx, got;
+            real v;
+            fx = $fopen(xfile, "r");
+            if (fx == 0) $fatal(1, "model_tb: can't read %s", xfile);
+            while (!$feof(fx)) begin
+                got = $fscanf(fx, "%f", v);
+                if (got == 1) xs.push_back(v);
+                else if (!$feof(fx)) $fatal(1, "model_tb: %s: not a number after %0d values", xfile, xs.size());
+            end
+            $fclose(fx);
+            if (xs.size() < n) $fatal(1, "model_tb: %s holds %0d inputs, %0d needed", xfile, xs.size(), n);
+        end
+        if (!is_dc && !is_file) begin
             if (!$value$plusargs("amp_dbfs=%f", amp_dbfs) || !$value$plusargs("bin=%d", k))
                 $fatal(1, "model_tb: give +dc=X or +amp_dbfs=A +bin=K");
             if (!$value$plusargs("phase=%f", phase)) phase = 0.0;
@@ -59,7 +77,7 @@ module model_tb;
             repeat (2) @(negedge clk);
             rst = 1'b0;
             for (int i = 0; i < n; i++) begin
-                x = is_dc ? dc : amp * $sin(TWO_PI * k * i / n + ph);
+                x = is_file ? xs[i] : (is_dc ? dc : amp * $sin(TWO_PI * k * i / n + ph));
                 $fwrite(fd, "%0d\n", y);
                 if (ft != 0) $fwrite(ft, "%0d %.17e %.17e\n", y, dut.v1, dut.v2);
                 @(negedge clk);

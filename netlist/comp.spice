@@ -1,7 +1,8 @@
 * comp: StrongARM latch and NAND SR latch, the modulator's 1-bit quantiser.
-*   clk = p1: the latch evaluates while p1 is high (v2 is held then) and resets in p2;
-*   the SR latch holds y/yb through p2, when the DACs are read and dout is registered.
-*   y = 1 when v(inp) > v(inn) at p1's rise. Inputs are OTA2's outputs: CM 0.9 V,
+*   clk = pc (logic): the latch evaluates from the gap before p1 through p1, while v2 is
+*   held and no switch on it moves, and resets in p2; the SR latch holds y/yb through
+*   p2, when the DACs are read and dout is registered.
+*   y = 1 when v(inp) > v(inn) at pc's rise. Inputs are OTA2's outputs: CM 0.9 V,
 *   up to +/-0.8 V differential.
 *   Reset (clk low): all four inner nodes precharged to vdd, so no decision is
 *   remembered (no hysteresis) and there is no static current in either state: the
@@ -15,7 +16,7 @@
 *   Modulator reset (rstb low, from logic): the StrongARM does not evaluate (tail cut) and
 *   the SR latch is forced to y = 1, yb = 0, so the decision that drives both DACs in the
 *   first p2 after release is a known +1, the first decision of the loop equations
-*   (sdm/loop.py). rstb rises after p1 falls, when the StrongARM is resetting, so no
+*   (sdm/loop.py). rstb rises after p1 and pc fall, when the StrongARM is resetting, so no
 *   decision made under reset can reach the latch (review F3).
 .subckt comp vdd vss inp inn clk rstb y yb
 

@@ -13,9 +13,9 @@
 *   pair of chains, which matters in whole-modulator transients (review finding R9).
 *   Timing targets: t_d 0.5-1.5 ns; t_nov >= 1.5 ns at ff_cold, <= 4 ns at ss.
 *   The integration window (p2d high, p1 low) is T/2 - t_nov.
-*   benches/phases.sp, schematic, 80 fF loads: t_d 0.65-0.98 ns, t_nov 1.74-2.61 ns (least
-*   1.74 ns at ff_cold, most 2.59 ns at ss_hot; complements' gaps 1.71-2.51 ns), p2 window
-*   74.6 ns at tt; 10.4-14.9 uA with its loads over the four corners (10.8 uA at tt).
+*   benches/phases.sp, schematic, 80 fF loads: t_d 0.66-0.99 ns, t_nov 1.77-2.71 ns (least
+*   1.77 ns at ff_cold, most 2.71 ns at tt; complements' gaps 1.77-2.51 ns), p2 window
+*   74.5 ns at tt; 10.7-15.1 uA with its loads over the four corners (11.1 uA at tt).
 *
 *   rst (integrators held) is cleared at once while rst_n is low and released on the first
 *   p1 FALL after rst_n rises, so it falls in the gap after a p1 and the first integration
@@ -25,18 +25,26 @@
 *   dout = y on p2's rise, held at 0 while rst is high (its flop is cleared by the
 *   release flop's Q, which rst_n pulls low at once).
 *
+*   pc = clk & l5 clocks the comparator. l5 is two dlygate4sd3 after d1, so pc rises in
+*   the gap after p2d falls, well ahead of p1, and falls with clk as p1 does.
+*   A comparator clocked by p1 decided while int2's Phi1 switches kicked v2 by 50-150 mV
+*   with the sign of the previous decision, an effective hysteresis of 40-50 mV. In the
+*   gap v2 is held and nothing switches on it. benches/phases.sp: pc rises 0.50-0.70 ns
+*   after p2d falls and 1.32-1.76 ns before p1 rises over the four corners (least lead
+*   at ff_cold), against the comparator's 0.46-0.90 ns decision.
+*
 *   Loads per phase output and per complement: sized for ~80 fF of TG gates and wire; the
 *   integrator networks and both OTAs' CMFB switches measured 24-48 fF a net at tt (charge
 *   per edge), plus 15 fF of wire in sdm; each phase output has an inv_4, rst/rstb an inv_2.
-.subckt logic vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout
+.subckt logic vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout pc
 
 * ---- delay line. dlygate4sd3 is 0.42 ns at tt, 0.30 ns at ff_cold, 0.33-0.39 ns at ss in
 *      the kit's netlist; dlygate4sd1 0.16 / 0.12 / 0.24 ns.
-* D1 = sd3 + sd3 + sd1: t_d 0.91-0.98 ns at tt, 0.65-0.67 ns at ff_cold (>= 0.5 ns)
+* D1 = sd3 + sd3 + sd1: t_d 0.92-0.99 ns at tt, 0.66-0.67 ns at ff_cold (>= 0.5 ns)
 xl1  clk  vss vss vdd vdd l1   sky130_fd_sc_hd__dlygate4sd3_1
 xl2  l1   vss vss vdd vdd l2   sky130_fd_sc_hd__dlygate4sd3_1
 xl3  l2   vss vss vdd vdd d1   sky130_fd_sc_hd__dlygate4sd1_1
-* D2 = six sd3: t_nov 2.46-2.61 ns at tt, 1.74-1.99 ns at ff_cold (>= 1.5), <= 2.6 ns at ss
+* D2 = six sd3: t_nov 2.46-2.71 ns at tt, 1.77-2.08 ns at ff_cold (>= 1.5), <= 2.65 ns at ss
 xl4  d1   vss vss vdd vdd l4   sky130_fd_sc_hd__dlygate4sd3_1
 xl5  l4   vss vss vdd vdd l5   sky130_fd_sc_hd__dlygate4sd3_1
 xl6  l5   vss vss vdd vdd l6   sky130_fd_sc_hd__dlygate4sd3_1
@@ -66,6 +74,10 @@ xq2d  g2d  vss vss vdd vdd h2d  sky130_fd_sc_hd__inv_1
 xp2d  h2d  vss vss vdd vdd p2d  sky130_fd_sc_hd__inv_4
 xp2db g2d  vss vss vdd vdd p2db sky130_fd_sc_hd__inv_4
 
+* ---- comparator clock: its load is the StrongARM's clock gates (~6 fF) and wire
+xgc  clk  l5  vss vss vdd vdd gcb  sky130_fd_sc_hd__nand2_1
+xpc  gcb  vss vss vdd vdd pc   sky130_fd_sc_hd__inv_1
+
 * ---- reset release: q = 0 while rst_n is low; q = 1 from the first rise of g1b (p1's
 *      fall) after rst_n rises. rst = !q, rstb = q; ~80 fF each (reset TG gates)
 xrf   g1b  vdd rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1
@@ -85,4 +97,5 @@ cw5 p2   vss 5f   $ est. wire load
 cw6 p2b  vss 5f   $ est. wire load
 cw7 p2d  vss 5f   $ est. wire load
 cw8 p2db vss 5f   $ est. wire load
+cw9 pc   vss 5f   $ est. wire load
 .ends logic

@@ -1,8 +1,7 @@
-"""Post scripts of the whole-modulator decks (signoff runs them after each run, in the project's
-root, with the run's folder in $SIGNOFF_DIR). Each prints its figures as 'name = number' and exits
-non-zero when the record can't be judged.
+"""Post script of the start-up deck (signoff runs it after each run, in the project's root, with
+the run's folder in $SIGNOFF_DIR). It prints its figures as 'name = number' and exits non-zero when
+the record can't be judged.
 
-    python3 sdm/benchpost.py sine      reads sine.txt: sndr_db of 1024 decisions, tone bin 5
     python3 sdm/benchpost.py startup   reads startup.txt: cycles until both output CMs stay in vcm +/- 50 mV,
                                        judged at the end of each phase (the ~1 ns switching kicks at the
                                        phase edges are not the common mode that the CMFB holds)
@@ -15,12 +14,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sdm.record import TCLK, decisions, load_wrdata  # noqa: E402
-from sdm.spectrum import RecordError, sndr_db  # noqa: E402
+from sdm.record import TCLK, load_wrdata  # noqa: E402
+from sdm.spectrum import RecordError  # noqa: E402
 
-FS = 1 / TCLK
-BAND = 200e3
-SINE_N, SINE_SKIP, SINE_BIN = 1024, 32, 5
 CM_WINDOW = 0.05
 
 
@@ -29,17 +25,6 @@ def env_float(name: str) -> float:
         return float(os.environ[name])
     except (KeyError, ValueError) as e:
         raise RecordError(f"${name} is not set to a number") from e
-
-
-def sine(run: Path) -> None:
-    vdd = env_float("SIGNOFF_VDD")
-    bits, ts, t_rel = decisions(run / "sine.txt", vdd, SINE_N, SINE_SKIP)
-    # the decision read at ts reflects the input sampled about two clocks earlier
-    ref = np.sin(2 * np.pi * SINE_BIN / SINE_N * FS * (ts - 2 * TCLK))
-    s = sndr_db(bits, FS, BAND, SINE_BIN, expect_len=SINE_N, reference=ref)
-    print(f"t_release_ns = {t_rel * 1e9:.3f}")
-    print(f"mean_fs = {bits.mean():.5f}")
-    print(f"sndr_db = {s:.3f}")
 
 
 def startup(run: Path) -> None:
@@ -65,12 +50,12 @@ def startup(run: Path) -> None:
 
 
 def main() -> int:
-    if len(sys.argv) != 2 or sys.argv[1] not in ("sine", "startup"):
+    if len(sys.argv) != 2 or sys.argv[1] != "startup":
         print(__doc__, file=sys.stderr)
         return 2
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        {"sine": sine, "startup": startup}[sys.argv[1]](run)
+        startup(run)
     except RecordError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

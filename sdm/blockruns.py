@@ -2,14 +2,17 @@
 
 Runs the block decks below through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so the drawn int1 leaves
 are extracted here as in every row's bench), each a single-thread ngspice run in its own folder
-under DIR/blocks/, at most JOBS at once, and maps their figures onto sdm_model's parameters:
+under DIR/blocks/, at most JOBS at once at a lower scheduling priority, and maps their figures onto sdm_model's parameters:
 
     b1 gr c1 b2 eps1 eps2   gres          the loop coefficients and leaks, as realised
     a1_db a1_min_db         ota1_dc       OTA1 gain at mid swing and least over +/-0.5 V
     a2_db a2_min_db         ota2_dc       OTA2 gain at mid swing and least over +/-0.8 V
     sr1 tau1 tw             ota1_settle   OTA1 slew rate and time constant of its Phi2 step, window
     sr2 tau2                ota2_settle   the same for OTA2
-    vos                     comp          comparator offset (nominal run: no mismatch draw)
+    vos                     comp          comparator offset: of the fixed-seed mismatch draw
+                                          COMP_SEED at this corner for the model bench (review
+                                          F7), of the nominal run for the benches that compare the
+                                          model with nominal transistor records (dc, sine)
     sn1 clip1, sn2 clip2    ota1_noise, ota2_noise   input noise density at 1 MHz (.noise, an
                                           ESTIMATE) and the least output limit
     cs1 cg cint1 cs2 cdac2 cd cint2       capunit's unit capacitor at the corner times each
@@ -37,20 +40,28 @@ from sdm.spectrum import RecordError  # noqa: E402
 DECKS = ("gres", "ota1_settle", "ota2_settle", "ota1_dc", "ota2_dc", "comp", "ota1_noise",
          "ota2_noise", "capunit")
 JOBS = 4
+NICE = 5             # below the sine record, the longest single run of a sign-off
+COMP_SEED = 1        # the comparator's mismatch draw in the model bench: comp_offset's sample 1
 # capacitor instance -> (netlist, parameter): the p side's instance carries the unit count m
 UNITS = {"xcs1_p": ("int1_caps", "cs1"), "xcg_p": ("int1_caps", "cg"), "xcint_p": ("int1_caps", "cint1"),
          "xcs2_p": ("int2_caps", "cs2"), "xcdac_p": ("int2_caps", "cdac2"), "xcd_p": ("int2_caps", "cd")}
 UNITS2 = {"xcint_p": ("int2_caps", "cint2")}
 
 
-def run_blocks(top: Path, names=DECKS, jobs: int = JOBS) -> dict[str, dict[str, float]]:
-    """Run the named block decks under top/blocks/NAME/; return each run's printed figures."""
-    todo = [(n, decks.write(ROOT / "benches" / f"{n}.sp", top / "blocks" / n)) for n in names]
+def run_blocks(top: Path, names=DECKS, jobs: int = JOBS, seeds: dict | None = None) -> dict[str, dict[str, float]]:
+    """Run the named block decks under top/blocks/NAME/ (a deck named in seeds with that seed's
+    mismatch draw); return each run's printed figures."""
+    seeds = seeds or {}
+    todo = []
+    for n in names:
+        run = top / "blocks" / n
+        header = decks.mismatch_header(run, seeds[n]) if n in seeds else None
+        todo.append((n, decks.write(ROOT / "benches" / f"{n}.sp", run, header=header)))
     running, out, failed = [], {}, []
     while todo or running:
         while todo and len(running) < jobs:
             n, deck = todo.pop(0)
-            running.append((n, deck, decks.start(deck)))
+            running.append((n, deck, decks.start(deck, nice=NICE)))
         n, deck, p = running.pop(0)
         try:
             out[n] = decks.figures(decks.finish(p, deck))
@@ -74,8 +85,10 @@ def unit_counts() -> dict[str, int]:
     return counts
 
 
-def parameters(figs: dict[str, dict[str, float]], temp_c: float) -> dict[str, tuple[float, str]]:
-    """sdm_model's parameters, each (value, source), from the block runs' figures."""
+def parameters(figs: dict[str, dict[str, float]], temp_c: float,
+               comp_seed: int | None = None) -> dict[str, tuple[float, str]]:
+    """sdm_model's parameters, each (value, source), from the block runs' figures; comp_seed names
+    the comparator run's mismatch draw (None: nominal)."""
     def f(bench: str, name: str) -> float:
         if name not in figs.get(bench, {}):
             raise RecordError(f"block run {bench} printed no {name}")
@@ -90,7 +103,8 @@ def parameters(figs: dict[str, dict[str, float]], temp_c: float) -> dict[str, tu
         p[f"sn{i}"] = (f(f"ota{i}_noise", "sn_v2hz"), f"ota{i}_noise sn_v2hz at 1 MHz, ESTIMATE (.noise)")
         p[f"clip{i}"] = (f(f"ota{i}_noise", "clip_v"), f"ota{i}_noise clip_v")
     p["tw"] = (f("ota1_settle", "tw_ns") * 1e-9, "ota1_settle tw_ns, s")
-    p["vos"] = (f("comp", "offset_mv") * 1e-3, "comp offset_mv, V (nominal, no mismatch)")
+    draw = f"mismatch draw, seed {comp_seed}" if comp_seed is not None else "nominal, no mismatch"
+    p["vos"] = (f("comp", "offset_mv") * 1e-3, f"comp offset_mv, V ({draw})")
     p["temp_k"] = (temp_c + 273.15, "SIGNOFF_TEMP + 273.15")
     cu = f("capunit", "cu_ff") * 1e-15
     for name, n in unit_counts().items():
@@ -100,10 +114,11 @@ def parameters(figs: dict[str, dict[str, float]], temp_c: float) -> dict[str, tu
     return p
 
 
-def block_parameters(top: Path) -> Path:
-    """Run the block decks in top and write top/params.txt; returns its path."""
-    figs = run_blocks(top)
-    params = parameters(figs, float(os.environ["SIGNOFF_TEMP"]))
+def block_parameters(top: Path, comp_seed: int | None = None) -> Path:
+    """Run the block decks in top and write top/params.txt; returns its path. With comp_seed, the
+    comparator deck runs with that mismatch draw at this corner."""
+    figs = run_blocks(top, seeds={"comp": comp_seed} if comp_seed is not None else None)
+    params = parameters(figs, float(os.environ["SIGNOFF_TEMP"]), comp_seed)
     return write_params(top / "params.txt", params,
                         title=f"sdm_model parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                               "from block runs (sdm/blockruns.py)")

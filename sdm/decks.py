@@ -48,9 +48,25 @@ def kit_cells(names: set[str]) -> list[str]:
     return out
 
 
-def write(src: Path, run: Path, params: dict | None = None) -> Path:
+def mismatch_header(run: Path, seed: int) -> Path:
+    """A copy of $SIGNOFF_HEADER in folder run with the kit's mismatch switched on and the given
+    seed: the corner's fixed-seed mismatch draw, as signoff makes its sample runs."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    switch = re.compile(r"^\.param MC_MM_SWITCH=[01]\s*$", re.MULTILINE | re.IGNORECASE)
+    seeded = re.compile(r"^\.option seed=\d+\s*$", re.MULTILINE | re.IGNORECASE)
+    if len(switch.findall(text)) != 1 or len(seeded.findall(text)) != 1:
+        raise RecordError("$SIGNOFF_HEADER has not exactly one '.param MC_MM_SWITCH=' and one "
+                          "'.option seed=' line: the mismatch draw can't be set")
+    text = seeded.sub(f".option seed={int(seed)}", switch.sub(".param MC_MM_SWITCH=1", text))
+    run.mkdir(parents=True, exist_ok=True)
+    path = run / "header_mismatch.spice"
+    path.write_text(text)
+    return path
+
+
+def write(src: Path, run: Path, params: dict | None = None, header: Path | None = None) -> Path:
     """Write deck src into folder run (with the start-up file); .param lines named in params get
-    the given value. Returns the deck's path."""
+    the given value; header replaces $SIGNOFF_HEADER. Returns the deck's path."""
     lines = inline(src)
     title, body = lines[0], lines[1:]
     for name, value in (params or {}).items():
@@ -62,7 +78,7 @@ def write(src: Path, run: Path, params: dict | None = None) -> Path:
     have = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
     used = {w for ln in body if not ln.lstrip().startswith("*")
             for w in re.findall(r"\bsky130_fd_sc_hd__\w+", ln)}
-    head = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+    head = [title, f".include {header or os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     head += kit_cells(used - have) if used - have else []
     run.mkdir(parents=True, exist_ok=True)
     (run / ".spiceinit").write_text(SPICEINIT)
@@ -71,10 +87,12 @@ def write(src: Path, run: Path, params: dict | None = None) -> Path:
     return deck
 
 
-def start(deck: Path) -> subprocess.Popen:
-    """Start ngspice (one thread, batch) on a written deck; its output goes to run.log beside it."""
+def start(deck: Path, nice: int = 0) -> subprocess.Popen:
+    """Start ngspice (one thread, batch) on a written deck; its output goes to run.log beside it.
+    nice lowers its scheduling priority (the results are the same)."""
     log = open(deck.parent / "run.log", "w")
-    p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT)
+    p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
+                         preexec_fn=(lambda: os.nice(nice)) if nice else None)
     p.log = log
     return p
 
@@ -93,3 +111,33 @@ def finish(p: subprocess.Popen, deck: Path) -> str:
 def figures(text: str) -> dict[str, float]:
     """The `name = number` lines of a run's log."""
     return {k: float(v) for k, v in FIGURE.findall(text)}
+
+
+def set_stop(deck: Path, clocks: float, tclk: float) -> None:
+    """Set a written deck's transient to end after clocks clock periods: its one 'tran 10n STOP 0'
+    line and the 'to=' of its measures that ran to that stop."""
+    text = deck.read_text()
+    stop = re.compile(r"^tran 10n (\S+) 0$", re.MULTILINE)
+    found = stop.findall(text)
+    if len(found) != 1:
+        raise RecordError(f"{deck.name}: not one 'tran 10n STOP 0' line to set")
+    new = f"{clocks * tclk * 1e6:.6f}u"
+    text = stop.sub(f"tran 10n {new} 0", text)
+    text = re.sub(rf"\bto={re.escape(found[0])}(?=\s|$)", f"to={new}", text)
+    deck.write_text(text)
+
+
+ACCT = {"iterations": r"^Transient iterations = (\d+)", "timepoints": r"^Transient timepoints = (\d+)",
+        "cpu_s": r"^Total analysis time \(seconds\) = ([\d.eE+-]+)"}
+
+
+def accounting(text: str) -> dict[str, float]:
+    """ngspice's own counts of a transient run (`.option acct` and `rusage all`): iterations,
+    time points and the analysis's CPU seconds. A log without them raises."""
+    out = {}
+    for name, pat in ACCT.items():
+        m = re.findall(pat, text, re.MULTILINE)
+        if len(m) != 1:
+            raise RecordError(f"the run's log has {len(m)} '{pat}' lines, one expected")
+        out[name] = float(m[0])
+    return out

@@ -6,8 +6,9 @@
     read_params(path)               reads one, strictly (ModelError on a missing file, an unknown,
                                     repeated or missing name, or a value that is not a number)
     run(params_path, x, n, seed)    decisions (+1/-1) of one record of n from reset; x is a DC
-                                    input (float, units of FS) or a sine dict(amp_dbfs=, bin=,
-                                    phase=0.0); records=M gives M records (an array M x n), the
+                                    input (float, units of FS), a sine dict(amp_dbfs=, bin=,
+                                    phase=0.0) or a sequence of n inputs (a transistor record's
+                                    own samples); records=M gives M records (an array M x n), the
                                     sine's phase stepping by 2 pi / M
     sweep(params_path)              SNDR at -8 ... -1 dBFS in 0.5 dB steps, tone bin 331 of 65536,
                                     each amplitude averaged over 8 tone phases as budget/budget.py
@@ -141,15 +142,24 @@ def run(params_path, x, n: int, seed: int | None = None, records: int = 1, state
         raise ModelError(f"{BIN} is missing: build it with `make model`")
     if not Path(params_path).is_file():
         raise ModelError(f"parameter file {params_path} is missing")
+    seq = None
     if isinstance(x, dict):
         unknown = set(x) - {"amp_dbfs", "bin", "phase"}
         if unknown or "amp_dbfs" not in x or "bin" not in x:
             raise ModelError(f"a sine is dict(amp_dbfs=, bin=, phase=); got {x}")
         xs = [f"+amp_dbfs={float(x['amp_dbfs']):.17g}", f"+bin={int(x['bin'])}",
               f"+phase={float(x.get('phase', 0.0)):.17g}"]
+    elif np.ndim(x) == 1:
+        seq = np.asarray(x, dtype=float)
+        if seq.size < n or not np.all(np.isfinite(seq)):
+            raise ModelError(f"an input sequence needs {n} finite values; got {seq.size}")
+        xs = []
     else:
         xs = [f"+dc={float(x):.17g}"]
     with tempfile.TemporaryDirectory(prefix="sdm_model_") as tmp:
+        if seq is not None:
+            np.savetxt(Path(tmp) / "x.txt", seq[:n], fmt="%.17e")
+            xs = [f"+xfile={Path(tmp) / 'x.txt'}"]
         out = Path(tmp) / "y.txt"
         cmd = [str(BIN), f"+params={Path(params_path).resolve()}", f"+out={out}", f"+n={int(n)}",
                f"+records={int(records)}"] + xs

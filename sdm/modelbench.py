@@ -1,5 +1,6 @@
 """The model bench (a signoff command bench; architecture, section 6): at the corner that signoff
-gives, runs the block decks that set the real-number model's parameters (sdm/blockruns.py), writes
+gives, runs the block decks that set the real-number model's parameters (sdm/blockruns.py; the
+comparator with its fixed-seed mismatch draw COMP_SEED, review F7), writes
 them to $SIGNOFF_DIR/params.txt beside the result, and runs the model (model/sdm_model.sv through
 sdm/model.py) at 65536 samples, -8 ... -1 dBFS in 0.5 dB steps, tone at bin 331, each amplitude
 averaged over 8 tone phases. Prints:
@@ -16,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sdm.blockruns import block_parameters  # noqa: E402
+from sdm.blockruns import COMP_SEED, block_parameters  # noqa: E402
 from sdm.model import ModelError, print_sweep, sweep  # noqa: E402
 from sdm.spectrum import RecordError  # noqa: E402
 
@@ -24,7 +25,7 @@ from sdm.spectrum import RecordError  # noqa: E402
 def main() -> int:
     top = Path(os.environ["SIGNOFF_DIR"])
     try:
-        params = block_parameters(top)
+        params = block_parameters(top, comp_seed=COMP_SEED)
         for line in params.read_text().splitlines():
             if not line.startswith("#"):
                 print(f"# parameter {line}")

@@ -10,6 +10,12 @@ the decisions y[0], y[1], ... of sdm/loop.py, which starts from the same reset s
 (tests/test_record.py). A record without a release, one that ends before the last decision, or
 one whose decision 0 is not the forced +1 (reading instants a clock off, or a comparator that was
 not reset) is an error.
+
+The integrator outputs that decision j is taken on are held from the gap before the p1 that ends
+at t_release + j T through that p1 (the comparator decides in the gap, on pc's rise; int1 and
+int2 integrate in p2): states() reads the
+differential v1 and v2 there, 5 % of a clock before that p1 ends, from the deck's second record
+(columns: time v1p time v1n time v2p time v2n). State 0 is the reset state.
 """
 
 import numpy as np
@@ -59,3 +65,19 @@ def decisions(path, vdd: float, count: int, skip: int = 0, tclk: float = TCLK):
         raise RecordError(f"decision 0 after the release is {bits[0]:+.0f}, not the reset's {Y_RST:+.0f}: "
                           "the reading instants are a clock off or the comparator was not reset")
     return bits[1:], ts[1:], t_rel
+
+
+STATE_LEAD = 0.05   # states are read this share of a clock before the p1 that holds them ends
+
+
+def states(path, t_rel: float, count: int, tclk: float = TCLK):
+    """Differential v1 and v2 that decisions 0 .. count - 1 are taken on (see the module's text)."""
+    a = load_wrdata(path, 4)
+    t = a[:, 0]
+    ts = t_rel + (np.arange(count) - STATE_LEAD) * tclk
+    if ts[-1] > t[-1] or ts[0] < t[0]:
+        raise RecordError(f"state record spans {t[0] * 1e6:.2f} to {t[-1] * 1e6:.2f} us, states needed "
+                          f"from {ts[0] * 1e6:.2f} to {ts[-1] * 1e6:.2f} us: truncated")
+    v1 = np.interp(ts, t, a[:, 1]) - np.interp(ts, t, a[:, 2])
+    v2 = np.interp(ts, t, a[:, 3]) - np.interp(ts, t, a[:, 4])
+    return v1, v2

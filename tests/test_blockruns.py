@@ -47,3 +47,10 @@ def test_a_missing_run_fails():
     figs = {k: v for k, v in FIGS.items() if k != "comp"}
     with pytest.raises(RecordError, match="comp"):
         parameters(figs, 27.0)
+
+
+def test_the_comparator_draw_is_named_in_the_source():
+    nominal = parameters(FIGS, 27.0)["vos"][1]
+    drawn = parameters(FIGS, 27.0, comp_seed=1)["vos"]
+    assert "nominal" in nominal and "seed" not in nominal
+    assert "seed 1" in drawn[1] and drawn[0] == pytest.approx(3e-4)

@@ -70,6 +70,22 @@ def test_ideal_model_gives_the_loops_decisions_on_dc(x):
     assert np.array_equal(y, yl)
 
 
+def test_ideal_model_on_an_input_sequence_is_the_loop():
+    # a transistor record's own input samples (the sine bench): an arbitrary sequence
+    n = 700
+    x = 0.6 * np.sin(2 * np.pi * 3 * np.arange(n) / 611 + 0.4) + 0.05 * np.cos(np.arange(n))
+    y, v1, v2 = model.run(IDEAL, x, n, state=True)
+    yl, s1, s2 = Loop().run(x)
+    assert np.array_equal(y, yl)
+    assert np.allclose(v2, s2, rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("x", [np.zeros(10), np.array([0.1] * 99 + [np.nan])])
+def test_a_short_or_garbled_input_sequence_fails(x):
+    with pytest.raises(model.ModelError):
+        model.run(IDEAL, x, 100)
+
+
 def test_dc_means_count_the_transistor_records_decisions():
     # sdm/record.py returns decisions 0..255, decision 0 the forced +1 (tests/test_record.py)
     xs = [-0.5, 0.25, 0.5]

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sdm.loop import Loop
-from sdm.record import TCLK, decisions
+from sdm.record import TCLK, decisions, states
 from sdm.spectrum import RecordError
 
 VDD = 1.8
@@ -84,3 +84,33 @@ def test_record_without_release_fails(tmp_path):
     np.savetxt(tmp_path / "dc.txt", np.column_stack([t, 0 * t, t, 0 * t + VDD]))
     with pytest.raises(RecordError, match="released"):
         decisions(tmp_path / "dc.txt", VDD, 4)
+
+
+def test_states_are_read_in_the_p1_that_holds_them(tmp_path):
+    """A synthetic state record: v1 and v2 step at each p2 (0.25 T after the release plus j T) and
+    hold through the next p1; states() must return state j, not j - 1 or j + 1."""
+    t_rel = 12.75 * TCLK + 0.3e-9
+    count = 40
+    v1 = 0.01 * np.arange(count) + 0.1          # unequal steps, rising
+    v2 = -0.02 * np.arange(count) ** 1.5
+    t, cols = [0.0], [[0.0, 0.0, 0.0, 0.0]]
+    for j in range(count):
+        ts = t_rel + (j - 1) * TCLK + 0.2 * TCLK     # state j appears in the p2 after p1 j - 1
+        t += [ts, ts + 1e-9]
+        prev = cols[-1]
+        cols += [prev, [0.9 + v1[j] / 2, 0.9 - v1[j] / 2, 0.9 + v2[j] / 2, 0.9 - v2[j] / 2]]
+    t.append(t_rel + count * TCLK)
+    cols.append(cols[-1])
+    a = np.array(cols)
+    t = np.array(t)
+    np.savetxt(tmp_path / "states.txt", np.column_stack([t, a[:, 0], t, a[:, 1], t, a[:, 2], t, a[:, 3]]))
+    r1, r2 = states(tmp_path / "states.txt", t_rel, count)
+    assert np.allclose(r1, v1, atol=1e-12) and np.allclose(r2, v2, atol=1e-12)
+
+
+def test_states_of_a_short_record_fail(tmp_path):
+    t = np.arange(10) * TCLK
+    z = 0 * t + 0.9
+    np.savetxt(tmp_path / "states.txt", np.column_stack([t, z, t, z, t, z, t, z]))
+    with pytest.raises(RecordError, match="truncated"):
+        states(tmp_path / "states.txt", 2 * TCLK, 20)

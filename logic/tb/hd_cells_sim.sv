@@ -6,19 +6,23 @@
 // Delays: the kit's typical Liberty, sky130_fd_sc_hd__tt_025C_1v80.lib, 50 % to 50 %, the
 // cell_rise and cell_fall tables of each arc interpolated at a 0.1 ns input transition and the load
 // that the cell drives in netlist/logic.spice (input pin capacitances from the same file; 85 fF on
-// each phase: 80 fF of switch gates and 5 fF of wire; 80 fF on rst and rstb). One figure a cell
-// type: where instances of a type drive different loads, the figure is the one named below.
+// each phase: 80 fF of switch gates and 5 fF of wire; 80 fF on rst and rstb; 11 fF on pc: the
+// comparator's clock gates and 5 fF of wire). One figure a cell type: where instances of a type
+// drive different loads, the figure is the one named below.
 //
 //   cell           arc    rise    fall   (ns)  load
 //   dlygate4sd3_1  A->X   0.540   0.562        1.6 fF, the next delay cell (the d2 tap, 9.3 fF:
-//                                               0.602 / 0.615, is modelled as the others)
+//                                               0.602 / 0.615, and l5 with xgc, 3.9 fF:
+//                                               0.560 / 0.581, are modelled as the others)
 //   dlygate4sd1_1  A->X   0.229   0.267        6.3 fF, the d1 tap (xl4, xg1d, xg2d)
-//   nand2_1        A->Y   0.131   0.107        11.3 fF, an inv_4 and an inv_1 input
-//                  B->Y   0.139   0.109
+//   nand2_1        A->Y   0.131   0.107        11.3 fF, an inv_4 and an inv_1 input (xgc drives
+//                  B->Y   0.139   0.109        an inv_1, 2.3 fF: A 0.072 / 0.055, B 0.082 /
+//                                               0.058, modelled as the others)
 //   nor2_1         A->Y   0.221   0.089        11.3 fF
 //                  B->Y   0.207   0.084
 //   inv_1          A->Y   0.108   0.077        9.0 fF, an inv_4 input (xq2 etc.; xr2 drives an
-//                                               inv_2, 4.5 fF: 0.081 / 0.057, modelled as the others)
+//                                               inv_2, 4.5 fF: 0.081 / 0.057, and xpc drives pc,
+//                                               11 fF: 0.120 / 0.084, are modelled as the others)
 //   inv_2          A->Y   0.306   0.175        80 fF (rst, rstb)
 //   inv_4          A->Y   0.216   0.118        85 fF (each phase and complement)
 //

@@ -1,9 +1,10 @@
 // logic_tb: self-checking Verilator bench of the logic block (logic/sdm_logic.sv) around the loop
 // model (model/sdm_model.sv). The generator's hd cells are the timed stand-ins of
 // logic/tb/hd_cells_sim.sv (the kit's typical Liberty delays); the release and dout flops are the
-// RTL's always_ff. The model is clocked by p1 (its comparator decides on p1's rise) and reset by the
-// logic's rst; its y is the logic's y input and its x a slow sine. Its parameters come from the
-// file given by +params=FILE (the ideal loop, tests/cases/model_ideal.params, in the bench).
+// RTL's always_ff. The model is clocked by pc (its comparator decides on pc's rise, in the gap
+// before p1) and reset by the logic's rst; its y is the logic's y input and its x a slow sine. Its
+// parameters come from the file given by +params=FILE (the ideal loop,
+// tests/cases/model_ideal.params, in the bench).
 //
 // rst_n is asserted and released at different points of the clock: inside p1, inside p2, inside
 // each gap, just before p1's fall, within the release flop's recovery/removal window, at a clock
@@ -23,9 +24,11 @@
 //                 window, where either outcome is right), never while rst_n is low; it does fall there
 //   reset set     rst rises within W_SET of rst_n's fall, and at no other time
 //   dout          W_DOUT after each p2 rise with rst low, dout equals the decision that the model
-//                 made at this cycle's p1 (its y, read at p1's fall); dout changes only within
+//                 made at this cycle's pc rise (its y, read at p1's fall); dout changes only within
 //                 W_DOUT of a p2 rise, or clears when rst_n falls
 //   dout reset    dout is 0 at each p2 rise while rst is high, and never rises while rst is high
+//   comparator clock  pc rises once every clock cycle, after p2d has fallen and at least T_LEAD
+//                 before p1 rises, falls within W_PC of p1's fall, and is low when rst falls
 //   coverage      fewer releases, cycles, dout checks or model decisions of both signs than the
 //                 stimulus makes: a bench that checked too little fails
 // It prints `failures = N` only when the run reached its end; a $fatal (the model's parameter file,
@@ -48,27 +51,31 @@ module logic_tb;
                                       // the g1b to p1 inverter)
     localparam real W_DOUT = 0.5;     // dout settles this soon after p2 rises (it is loaded on
                                       // g2's rise, one inverter pair before p2)
+    localparam real W_PC   = 0.5;     // pc falls this close to p1's fall (as W_CMP, well inside
+                                      // the gap that follows)
+    localparam real T_LEAD = 1.0;     // pc rises at least this long before p1: the comparator's
+                                      // slowest decision, 0.90 ns, is over before Phi1 switches
     localparam int  N_PRINT = 5;      // failures printed of each kind
     localparam int  N_END  = 300;     // converting cycles of the final run
 
     // ---- the logic and the model
     logic clk, rst_n, y;
-    logic p1, p1b, p1d, p1db, p2, p2b, p2d, p2db, rst, rstb, dout;
+    logic p1, p1b, p1d, p1db, p2, p2b, p2d, p2db, rst, rstb, dout, pc;
     real  x;
 
     sdm_logic dut (.clk(clk), .rst_n(rst_n), .y(y),
                    .p1(p1), .p1b(p1b), .p1d(p1d), .p1db(p1db),
                    .p2(p2), .p2b(p2b), .p2d(p2d), .p2db(p2db),
-                   .rst(rst), .rstb(rstb), .dout(dout));
+                   .rst(rst), .rstb(rstb), .dout(dout), .pc(pc));
 
-    sdm_model model (.clk(p1), .rst(rst), .x(x), .y(y));
+    sdm_model model (.clk(pc), .rst(rst), .x(x), .y(y));
 
     // ---- failure bookkeeping
-    typedef enum logic [2:0] {F_ORDER, F_NOV, F_CMP, F_REL, F_SET, F_DOUT, F_DRST, F_COV} kind_t;
-    localparam int N_KINDS = 8;
+    typedef enum logic [3:0] {F_ORDER, F_NOV, F_CMP, F_REL, F_SET, F_DOUT, F_DRST, F_PC, F_COV} kind_t;
+    localparam int N_KINDS = 9;
     int fails [N_KINDS] = '{default: 0};
     string kind_name [N_KINDS] = '{"phase order", "non-overlap", "complements", "release",
-                                   "reset set", "dout", "dout reset", "coverage"};
+                                   "reset set", "dout", "dout reset", "comparator clock", "coverage"};
 
     task automatic fail(input kind_t k, input string what);
         fails[k]++;
@@ -77,7 +84,7 @@ module logic_tb;
     endtask
 
     // ---- clock and input: x a slow sine (0.6 FS, 211 cycles a period), changed at clk's rise,
-    //      far from p1's rise where the model takes it
+    //      away from pc's rise where the model takes it
     int ncyc_all;
     initial begin
         clk = 1'b0;
@@ -93,7 +100,7 @@ module logic_tb;
 
     // ---- phase order and non-overlap. Armed at the second clock rise; counts of rises since.
     bit armed;
-    int ncyc, n1, n1d, n2, n2d;
+    int ncyc, n1, n1d, n2, n2d, npc;
     real t_p1f, t_p1df, t_p2f, t_p2df, gap_12, gap_21;
     initial begin
         armed = 1'b0;
@@ -102,6 +109,7 @@ module logic_tb;
         n1d = 0;
         n2 = 0;
         n2d = 0;
+        npc = 0;
         gap_12 = 1.0e9;
         gap_21 = 1.0e9;
         t_p1f = -1.0e9;
@@ -116,6 +124,8 @@ module logic_tb;
             if (n1 != ncyc || n1d != ncyc || n2 != ncyc || n2d != ncyc)
                 fail(F_ORDER, $sformatf("cycle %0d: rises p1 %0d p1d %0d p2 %0d p2d %0d, not one each",
                                         ncyc, n1, n1d, n2, n2d));
+            if (npc != ncyc)
+                fail(F_PC, $sformatf("cycle %0d: %0d rises of pc", ncyc, npc));
         end else if (ncyc_all >= 2) armed = 1'b1;
     end
 
@@ -167,6 +177,54 @@ module logic_tb;
     end
     always @(posedge p1db) if (armed && !p1b) fail(F_NOV, "p1db rose before p1b");
     always @(posedge p2db) if (armed && !p2b) fail(F_NOV, "p2db rose before p2b");
+
+    // ---- comparator clock: up in the gap before p1, down with p1
+    real t_pcr, t_pcf, t_p1r, lag_pc, lead_pc;
+    initial begin
+        t_pcr = -1.0e9;
+        t_pcf = -1.0e9;
+        t_p1r = -1.0e9;
+        lag_pc = 1.0e9;
+        lead_pc = 1.0e9;
+    end
+
+    always @(posedge pc) begin
+        t_pcr = $realtime;
+        if (armed) begin
+            npc++;
+            if (p1 || p1d || p2 || p2d || !(t_p2df > t_p1r))
+                fail(F_PC, "pc rose outside the gap between p2d's fall and p1's rise");
+            else if ($realtime - t_p2df < lag_pc) lag_pc = $realtime - t_p2df;
+        end
+    end
+    always @(posedge p1) begin
+        t_p1r = $realtime;
+        if (armed) begin
+            if (pc !== 1'b1) fail(F_PC, "p1 rose with pc low");
+            else begin
+                if ($realtime - t_pcr < lead_pc) lead_pc = $realtime - t_pcr;
+                if ($realtime - t_pcr < T_LEAD)
+                    fail(F_PC, $sformatf("pc rose only %.3f ns before p1", $realtime - t_pcr));
+            end
+        end
+    end
+    always @(negedge pc) begin : pc_fall
+        automatic real t = $realtime;
+        t_pcf = t;
+        if (armed) fork begin
+            #(W_PC);
+            if (t_p1f < t - W_PC || t_p1f > t + W_PC)
+                fail(F_PC, $sformatf("pc fell %.3f ns from the nearest p1 fall", t - t_p1f));
+        end join_none
+    end
+    always @(negedge p1) if (armed) begin : p1_fall_pc
+        automatic real t = $realtime;
+        fork begin
+            #(W_PC);
+            if (t_pcf < t - W_PC || t_pcf > t + W_PC) fail(F_PC, "p1 fell but pc did not");
+        end join_none
+    end
+    always @(negedge rst) if (armed && pc !== 1'b0) fail(F_PC, "pc high when rst fell");
 
     // ---- complements: W_CMP after any edge of a pair, the two are each other's inverse
     string pair_name [5] = '{"p1", "p1d", "p2", "p2d", "rst"};
@@ -406,9 +464,11 @@ module logic_tb;
         $display("logic_tb: sdm_logic (hd stand-ins with the kit's typical Liberty delays) around sdm_model, parameters %s", params);
         $display("logic_tb: least gaps with the stand-ins (not a circuit figure): p1d fall to p2 rise %.3f ns, p2d fall to p1 rise %.3f ns",
                  gap_12, gap_21);
-        $display("logic_tb: failures by check: phase order %0d, non-overlap %0d, complements %0d, release %0d, reset set %0d, dout %0d, dout reset %0d, coverage %0d",
+        $display("logic_tb: pc with the stand-ins (not a circuit figure): least lag after p2d's fall %.3f ns, least lead before p1's rise %.3f ns",
+                 lag_pc, lead_pc);
+        $display("logic_tb: failures by check: phase order %0d, non-overlap %0d, complements %0d, release %0d, reset set %0d, dout %0d, dout reset %0d, comparator clock %0d, coverage %0d",
                  fails[F_ORDER], fails[F_NOV], fails[F_CMP], fails[F_REL], fails[F_SET], fails[F_DOUT],
-                 fails[F_DRST], fails[F_COV]);
+                 fails[F_DRST], fails[F_PC], fails[F_COV]);
         $display("cycles = %0d", ncyc);
         $display("releases = %0d", releases);
         $display("dout_checks = %0d", dout_checks);

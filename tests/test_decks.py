@@ -1,0 +1,68 @@
+"""The deck writer's changes to a written deck (sdm/decks.py): the corner's mismatch draw in a copy
+of signoff's header, and a transient's stop time; a deck or header without the line to change
+fails instead of running unchanged."""
+
+import pytest
+
+from sdm import decks
+from sdm.spectrum import RecordError
+
+HEADER = """* run at tt, 1.8 V, 27 C
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /kit/models.spice
+.option seed=1 
+.temp 27
+"""
+
+
+def test_mismatch_header_switches_the_draw_on(tmp_path, monkeypatch):
+    (tmp_path / "h.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    text = decks.mismatch_header(tmp_path / "run", 7).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=7\n" in text and "seed=1" not in text
+    assert ".param MC_PR_SWITCH=0" in text and ".include /kit/models.spice" in text
+
+
+@pytest.mark.parametrize("drop", [".param MC_MM_SWITCH=0\n", ".option seed=1 \n"])
+def test_mismatch_header_without_its_lines_fails(tmp_path, monkeypatch, drop):
+    (tmp_path / "h.spice").write_text(HEADER.replace(drop, ""))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    with pytest.raises(RecordError):
+        decks.mismatch_header(tmp_path / "run", 7)
+
+
+def test_set_stop_moves_the_transient_and_its_measures(tmp_path):
+    deck = tmp_path / "dc.sp"
+    deck.write_text("t\n.control\ntran 10n 42.03125u 0\nmeas tran iavg avg i(v) from=2.1875u to=42.03125u\n.endc\n")
+    decks.set_stop(deck, 141.5, 156.25e-9)
+    text = deck.read_text()
+    assert "tran 10n 22.109375u 0\n" in text
+    assert "from=2.1875u to=22.109375u\n" in text
+
+
+def test_set_stop_without_one_tran_line_fails(tmp_path):
+    deck = tmp_path / "dc.sp"
+    deck.write_text("t\n.control\ntran 10n 1u 0\ntran 10n 2u 0\n.endc\n")
+    with pytest.raises(RecordError):
+        decks.set_stop(deck, 10, 156.25e-9)
+
+
+LOG = """Total iterations = 30335
+Transient iterations = 30207
+Transient timepoints = 5380
+Accepted timepoints = 4391
+Total analysis time (seconds) = 132.562
+"""
+
+
+def test_accounting_reads_ngspices_counts():
+    assert decks.accounting(LOG) == {"iterations": 30207, "timepoints": 5380, "cpu_s": 132.562}
+
+
+@pytest.mark.parametrize("cut", ["Transient timepoints", "Total analysis time"])
+def test_accounting_without_a_count_fails(cut):
+    text = "\n".join(ln for ln in LOG.splitlines() if not ln.startswith(cut))
+    with pytest.raises(RecordError):
+        decks.accounting(text)

@@ -184,3 +184,44 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     thirty operating points and found no such plot; the spectrum was `noise2` after them. Fix:
     `setplot previous` from the totals plot. A one-point ac result is a scalar: the unit
     capacitor deck's `cu_ff[0]` failed; it prints the scalar. Run: ota1_noise and capunit at tt.
+
+## Model against transistors, reset test and run time
+
+43. **The comparator decided inside a kick of its own input** (review F11). The 1024-decision
+    sine record at tt read 42.03 dB against 43.27 dB for the model on the same input from the
+    same reset state, and 54 of its 1056 decisions had the opposite sign to the held v2 they were
+    taken on (|v2| up to 53 mV), every one of them a repeat of the previous decision; the dc
+    records at tt held 6 to 8 such decisions beyond 20 mV in each 256. Cause: the comparator was
+    clocked by p1, and p1 and p1d rise together. At that instant int2's Φ1 switches (Cdac2's
+    bottom plate from the DAC level to vcm, the shared top plate to vcm, Cd's bottom plate onto
+    the crossed output) kicked v2 by 50 to 150 mV with the sign of the previous decision while
+    the StrongARM was deciding: a hysteresis of up to about 50 mV, which the model does not
+    have. Fix: the comparator is clocked by pc = clk & l5, which rises in the non-overlap gap
+    0.50 to 0.70 ns after p2d falls and 1.32 to 1.76 ns before p1 (benches/phases.sp, four
+    corners), when v2 is held and nothing switches on it. After it the dc records at tt hold no
+    such decision beyond 20 mV (3 to 6 of 256 within it, against 13 to 18 before), agree with
+    the model for 42 to 100 decisions instead of 7 to 34, and a 40-clock run at default tolerances keeps every decision of a reltol = 1e-4
+    run (the old circuit lost it after 20). The sine record at tt now reads 47.34 dB; the model on
+    the same input reads 43.27 dB, but the two part after 12 decisions (at a v2 of 11 mV), so the
+    pair is two realisations, not a deficit (the 4096-decision comparison is in the verification
+    notes). Its 16 decisions that disagree with the held v2 all lie within 14 mV of the threshold
+    and repeat the previous decision no more often than not (7 of 16). Runs: sine and dc at tt,
+    before and after; the project row `decision_sign` now holds it at every corner.
+44. **The agreement row could not see a wrong model** (review F5). Three 256-decision means are
+    set by int1 and the end state: models with ε2 negated, ε2 = 0 or c1 = 0.7 gave the same
+    means. Fix: the dc transients save the held v1 and v2 and the dc bench compares them state
+    by state with the model (sdm/trajectory.py); the project row `trajectory` holds the RMS
+    difference to 2 %. Run: dc at tt, 0.28 to 0.59 % with the model's own parameters, 6 to 55 %
+    with wrong ones (tests/test_trajectory.py).
+45. **The reset test could not fail** (review F6). With both flops' asynchronous resets removed
+    the Icarus test still read 0 unknown outputs: its first check came after every flop had been
+    clocked from known inputs, and it checked knownness only. Fix: the clock is held low from
+    time 0 with rst_n low, the outputs are checked before any edge and for their values
+    (rst = 1, rstb = 0, dout = 0), and the no-reset patch is the planted fault `logic_no_reset`.
+    Run: logic_reset, 0 on the design and 58 on the patched copy.
+46. **Simulator options that save time break the comparator and the flops.** trtol, chgtol and
+    bypass each cut the whole-modulator transient's cost by 20 to 55 % at tt, but with trtol 15
+    the first decision after the release came out +1 on a v2 of -307 mV, and bypass with trtol
+    10 and chgtol 3e-14 made rst fall eight more times after the release in 40 clocks. Bypass
+    alone kept every check but changed the dc decisions after 106 decisions. Fix: none is used;
+    the verification notes give the table. Run: the 40-clock study at tt against reltol = 1e-4.
