@@ -7,7 +7,7 @@ CORNER ?= tt
 # the configurations whose benches `make sim` runs, searched in this order
 SIM_CONFIGS = signoff/sdm.toml signoff/int1.toml benches/design.toml benches/long.toml benches/crossings.toml benches/demo.toml
 
-.PHONY: all help setup check test layout layout-png signoff pending demo sim sim-bench sine-long design budget cases datasheet clean
+.PHONY: all help setup check test hd-cells layout layout-png signoff pending demo sim sim-bench sine-long design budget cases datasheet clean
 
 # the real-number model (target model: build/model/model_tb), the logic's benches and its flow
 include model/model.mk
@@ -20,7 +20,7 @@ all: check
 help:
 	@echo "make setup         Python packages the scripts and tests import (under a minute)"
 	@echo "make demo          the modulator converting on transistors at tt: three DC inputs, 128"
-	@echo "                   decisions each, beside the model (about 7 minutes on 4 free cores)"
+	@echo "                   decisions each, beside the model (about 6 minutes on 4 free cores)"
 	@echo "make check         the README's test command: unit tests, pending list, layout, model and"
 	@echo "                   signoff run on every configuration in signoff/ (see README for its time)"
 	@echo "make test          unit tests of the scripts, the model and the logic (about 1 minute)"
@@ -28,12 +28,13 @@ help:
 	@echo "                   $(SIM_CONFIGS)"
 	@echo "make sine-long     the 4096-decision sine record at tt beside the model (about 3 hours)"
 	@echo "make design        ron, phases and ota2_dc at the four corners (about 10 minutes)"
-	@echo "make crossings     each block's shortest bench at the crossings, doc/crossings.md (about 20 minutes)"
+	@echo "make crossings     each block's shortest bench at the crossings, doc/crossings.md (about 7 minutes)"
 	@echo "make layout        the drawn core's GDS into build/gds (seconds); layout-png its pictures"
 	@echo "make model         the real-number model's binary (about 15 seconds)"
 	@echo "make flow          the logic through the stock OpenROAD flow (about 5 minutes)"
-	@echo "make budget        the error budget, doc/budget.md (about 6 minutes on 5 cores, silent)"
-	@echo "make datasheet RUN=\"...\"   doc/datasheet.md from the last whole signoff run"
+	@echo "make budget        the error budget, doc/budget.md (about 6 minutes on 5 cores)"
+	@echo "make datasheet RUN=\"...\"   doc/datasheet.md from the last whole signoff run (seconds)"
+	@echo "make hd-cells      netlist/hd_cells.spice, the logic's kit cells with junction estimates (seconds)"
 
 # Python packages the scripts and tests import (the EDA tools come with the machine)
 setup:
@@ -96,7 +97,13 @@ design:
 
 # the error budget, written to doc/budget.md (generated)
 budget:
+	@echo "== budget: model sweeps of every error at each corner on 5 cores, about 6 minutes; writes doc/budget.md"
 	$(PYTHON) budget/budget.py > doc/budget.md
+	@echo "wrote doc/budget.md"
+
+# the logic's kit cells with estimated junction areas (generated file)
+hd-cells:
+	$(PYTHON) sdm/hd_cells.py
 
 # the datasheet and its plots (generated files) from the last whole signoff run in build/signoff:
 # make datasheet RUN="the CI run of commit abc1234"

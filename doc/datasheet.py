@@ -252,8 +252,10 @@ def main() -> int:
            f"Model at tt, {peak:.1f} dBFS (the sweep's peak), one tone phase; thermal noise an "
            f"estimate (noise = {int(params['noise'])}).", "",
            "![Transistor sine record at tt](img/sine_tt_spectrum.png)", "",
-           "Transistor sine record at tt (whole modulator, int1 extracted), 1024 decisions; a coarse "
-           "check, see the README.", "",
+           "Transistor sine record at tt, 1024 decisions (whole modulator, bias, ota1 and int1_caps "
+           "extracted), beside the model on the same input samples from the same reset state "
+           "(thermal noise estimate off). One 1024-decision record's SNDR moves by several dB "
+           "with the tone's phase; the model carries the SNDR rows (verification notes).", "",
            "![The drawn core](img/int1_core.png)", "",
            "The drawn first integrator: int1_caps, ota1 and bias abutting (layout/int1.py).", ""]
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(md) + "\n")

@@ -290,7 +290,18 @@ def simulate_gaps(insts):
     blocks = [f'.include "{net}"'] if net else [
         f'.include "{ROOT}/netlist/{c}.spice"' for c in ('bias', 'ota1', 'int1_caps', 'ota2', 'int2_caps', 'comp')]
     blocks += [f'.include "{ROOT}/netlist/{c}.spice"' for c in ('int1', 'int2')]
-    have = set(re.findall(r'^\.subckt\s+(sky130_fd_sc_hd__\w+)', open(net).read(), re.M | re.I)) if net else set()
+    # the logic's cells with their estimated junction areas (netlist/hd_cells.spice; signoff's
+    # netlist holds them only where the bench lists logic); other cells, such as the bench's
+    # drivers, come from the kit as they are
+    hd_path = os.path.join(ROOT, 'netlist', 'hd_cells.spice')
+    subckts = lambda text: set(re.findall(r'^\.subckt\s+(sky130_fd_sc_hd__\w+)', text, re.M | re.I))
+    have = subckts(open(net).read()) if net else set()
+    hd = subckts(open(hd_path).read())
+    if not hd <= have:
+        if have & hd:
+            fail(f'the netlist holds some of the cells of {hd_path} but not all: {sorted(hd - have)}')
+        blocks.insert(0, f'.include "{hd_path}"')
+        have |= hd
     open(os.path.join(run, 'blocks.spice'), 'w').write('\n'.join(blocks) + '\n')
     try:
         cells = decks.kit_cells(used - have)
