@@ -20,7 +20,7 @@ all: check
 help:
 	@echo "make setup         Python packages the scripts and tests import (under a minute)"
 	@echo "make demo          the modulator converting on transistors at tt: three DC inputs, 128"
-	@echo "                   decisions each, beside the model (about 6 minutes on 4 free cores)"
+	@echo "                   decisions each, beside the model (about 8 minutes on 4 free cores)"
 	@echo "make check         the README's test command: unit tests, pending list, layout, model and"
 	@echo "                   signoff run on every configuration in signoff/ (see README for its time)"
 	@echo "make test          unit tests of the scripts, the model and the logic (about 1 minute)"

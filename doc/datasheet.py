@@ -85,7 +85,9 @@ def table_rows(spec: Path) -> list[dict]:
     """Rows of signoff's spec/table.md: about, limit, status."""
     out = []
     for ln in (spec / "table.md").read_text().splitlines()[2:]:
-        cells = [c.strip() for c in ln.strip().strip("|").split("|")]
+        # a cell may hold an escaped bar (\|), as in |v2|: split on the others only, and keep it
+        # escaped for the datasheet's own table
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", ln.strip().strip("|"))]
         if len(cells) != 8:
             raise SystemExit(f"{spec / 'table.md'}: unparsed line: {ln}")
         out.append({"about": cells[0], "limit": cells[1], "unit": cells[3], "status": cells[7]})

@@ -83,31 +83,31 @@ figures, extracted where the first integrator is drawn.
    * - F5
      - the agreement row cannot tell a right model from a wrong one: with ε2 negated, ε2 = 0 or c1 = 0.7 the three 256-decision means are unchanged
      - the dc transients save the held v1 and v2 of every decision; ``sdm/trajectory.py`` compares them with the model's states on the same inputs from the same reset (noise estimate off), up to the first differing decision; the project row ``trajectory`` (``dc.traj_rms_pct`` ≤ 2 %) at every corner; ``tests/test_trajectory.py`` holds the model with ε2 negated and with c1 = 0.7 against the row on the dc bench's own tt records (``tests/cases/dc_records_tt.txt``)
-     - extracted int1, ``signoff sim`` of dc at tt: 0.28 to 0.59 % with the model's own parameters (first differing decision 42 to 100); on the same records ε2 negated reads 17 to 55 %, c1 = 0.7 28 to 54 %, ε2 = 0 16 to 32 %, b2 10 % low 23 to 35 %, gr doubled 6 to 24 %: both test cases fail the row as they must; CI: RESULT_TRAJ
+     - extracted int1, ``signoff sim`` of dc at tt: 0.28 to 0.59 % with the model's own parameters (first differing decision 42 to 100); on the same records ε2 negated reads 17 to 55 %, c1 = 0.7 28 to 54 %, ε2 = 0 16 to 32 %, b2 10 % low 23 to 35 %, gr doubled 6 to 24 %: both test cases fail the row as they must; CI: 1.65 % at tt, 2.68 % at ss_cold, 1.16 % at ss_hot, 2.88 % at ff_cold (commit cbc35af; bb863a0 read 0.59, 1.28, 1.76 and 2.82 %): missed at ss_cold and ff_cold, where int1 takes about 0.1 % more or less of the input than the model's b1, and listed in signoff/pending (failure notes, entry 48)
    * - F6
      - the Icarus reset test cannot fail on a missing reset
      - ``logic/tb/logic_reset_tb.sv``: clock held low from time 0 with rst_n low, checkpoints before any edge, values checked (rst = 1, rstb = 0, dout = 0 under reset; phases and pc as the zero-delay models give them; dout = y after release); the planted logic fault ``logic_no_reset`` (both flops without their asynchronous reset) in signoff/sdm.toml, failing ``spec:logic_reset``
-     - RTL: 0 of 1368 checks on the design; 58 on the patched copy (5 unknown, 53 wrong); the old test read 0 on the same copy; CI: RESULT_RESET
+     - RTL: 0 of 1368 checks on the design; 58 on the patched copy (5 unknown, 53 wrong); the old test read 0 on the same copy; CI: logic_reset 0 on the design and the planted fault ``logic_no_reset`` caught (faults 4 of 4), commit cbc35af
    * - F7
      - the model never sees a comparator offset
      - the model bench runs the comparator deck with the kit's mismatch switched on and seed 1 (the first sample of ``comp_offset``) at its corner (``sdm/blockruns.py``, ``COMP_SEED``); the parameter file names the draw; the dc and sine benches keep the nominal comparator, because their transistor records have no mismatch
-     - schematic comparator, seed 1 at tt: 0.89 mV; CI: RESULT_VOS
+     - schematic comparator, seed 1 at tt: 0.89 mV; CI: the model bench's draw in the CI run of cbc35af: 0.89 mV at tt, 0.81 mV at ss_cold, 1.22 mV at ss_hot, 0.56 mV at ff_cold; peak SNDR 45.88 to 46.16 dB with it
    * - F8
      - the datasheet's source column is typed in
      - ``doc/datasheet.py`` reads each bench's cells from its runs' own ``cells.spice`` (signoff marks every cell that Magic extracted) and fails when a bench's runs disagree; the status column keeps signoff's verdict and the source column names the schematic cells
-     - the datasheet of the CI run below
+     - the datasheet generated from the CI run of cbc35af: each row names the cells extracted and the schematic ones
    * - F9
      - the crossings were never run
      - ``make crossings`` (``benches/crossings.toml``, ``benches/crossings.py``): each block's shortest bench at ff 85 C 1.7 V, ss −40 C 1.7 V with res and cap low, ff −40 C 1.9 V with res and cap high, sf and fs at −40 C 1.7 V; ``doc/crossings.md``
-     - run after the comparator clock change: no miss and no failed run in 48 runs; least margins: OTA2 gain 55.6 dB at ff 85 C 1.7 V (plan figure 50 dB), a complement gap near 1.8 ns at ff −40 C 1.9 V (doc/crossings.md gives each figure); nothing listed in signoff/pending
+     - run on commit cbc35af (the logic's cells with their junction estimate): one miss, no failed run: the non-overlap from p1d to p2 reads 4.013 ns at sf −40 C 1.7 V against the plan's 4 ns (3.609 ns before the junction estimate), listed in signoff/pending as ``crossing:sf_cold_lv``; the one mend tried (D2's last cell a size smaller: 3.62 ns there) took the routed generator's least gap at ff_cold to 1.56 ns against its hard 1.5 ns and was not kept (failure notes, entry 49); least margins elsewhere: OTA2 gain 55.6 dB at ff 85 C 1.7 V (plan figure 50 dB), the gaps 1.87 ns at ff −40 C 1.9 V (doc/crossings.md gives each figure)
    * - F10
      - the main job takes an hour and CI most of its limit
      - block decks cut without moving their figures (step limits, KLU, a faster CMFB search; verification notes); the dc transients release after 12.6 clocks instead of 30.6; the dc and model block decks and the dc transients run at a lower scheduling priority than the sine record; the README's main job is three 128-decision DC records beside the model; simulator options and a leaner logic studied and measured
-     - RESULT_RUNTIME
+     - CI of bb863a0: 56.0 minutes and 342 CPU minutes (82 and 467 before); CI of cbc35af: 68.2 and 383, with other simulations beside it in its first 25 minutes; the sine record is the floor (52 to 64 minutes); ``make demo`` 7.6 minutes; the aim of 30 minutes and 200 CPU minutes is missed and listed in signoff/pending (``runtime-budget``)
    * - F11
      - the transistor loop may be worse than the model that carries the SNDR rows
      - the sine bench prints the model's SNDR on the record's own input; ``make sine-long`` (4096 decisions at tt) against the model; the mechanism found: the comparator decided on p1's rise inside a kick of v2 that repeated the previous decision (failure notes, entry 43), mended by the comparator clock pc in the non-overlap gap; the project row ``decision_sign`` at every corner
-     - RESULT_SINE
+     - CI of cbc35af: the sine record at tt 45.34 dB, the model on the same input 43.27 dB (the same 115 decisions first); ``make sine-long`` on the circuit of bb863a0: 46.37 dB against the model's 44.11 dB, no decision against the held v2; ``decision_sign`` 0 at every corner (2 at ff_cold in the CI of bb863a0: dout's flop lost the decision across one long time step, mended by the logic's junction estimate, failure notes, entry 47)
 
 Second review of the plan
 -------------------------

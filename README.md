@@ -9,235 +9,175 @@ to their optimum, NTF(z) = 1 - 2z^-1 + (1+g)z^-2 (Chang and Dung, "Resonator-bas
 sigma-delta modulator for wideband applications with improved dynamic range", Electronics
 Letters, 2004, equation (4)); the second integrator is damped by Cd = Cint2/13.
 
-Status: the whole modulator runs on transistors at every corner, with its first integrator drawn:
-bias, ota1 and the int1_caps array are laid out (`layout/int1.py`), pass DRC (KLayout deck and
-Magic) and LVS (netgen), and every bench that uses them simulates their extracted netlists; the
-second integrator, comparator, DACs and logic are still schematics. The real-number model
-(`model/sdm_model.sv`, Verilator) takes its parameters from block runs at each corner and
-carries the SNDR rows; the logic has its synthesisable RTL (`logic/sdm_logic.sv`), a
-self-checking bench around the model, an Icarus reset test and a pass through the kit's stock
-OpenROAD flow. Both configurations end in `SIGNOFF PASS` in the CI run below. The datasheet is
-`doc/datasheet.md` (generated). Still open: the run-time budget (`signoff/pending`).
+The whole modulator runs on transistors at every corner. Its first integrator (bias, ota1 and the
+int1_caps array) is drawn, passes DRC and LVS and is simulated from its extraction in every bench;
+int2, the comparator, the DACs and the logic are still schematics (the logic from the kit's hd
+cells with estimated junctions). A real-number model takes its parameters from block decks at
+each corner, is held against the transistors state by state, and carries the SNDR rows. The
+logic has synthesisable RTL, a self-checking bench, a reset test and a pass through the kit's
+OpenROAD flow. In the CI run below, signoff/int1.toml ends in `SIGNOFF PASS` and signoff/sdm.toml in `SIGNOFF
+OPEN`: every row of the specification is met at every corner, and of the project's own rows the
+model's trajectory row is missed at ss_cold and ff_cold (in `signoff/pending`, with CI's run-time
+aim and one crossing).
 
 ## Block diagram
 
     xp,xn ─Cs1─►[ int1: ota1 + int1_caps ]── v1 ─Cs2─►[ int2: ota2 + int2_caps ]── v2 ─►[ comp ]── y ─►[ logic ]── dout
                  ▲  -y·Vref (dac, on Cs1)   │           ▲ -y·Vref (dac, Cdac2)     │   StrongARM      │  dout = y on Φ2↑
-                 │                          │           └ -Cd·v2 (damping, 1/13)   │   + SR latch     │
-                 └─────── -Cg·v2 (resonator, Cg:Cint1 = 1:78, crossed) ────────────┘                  │
-      clk ─►[ logic: non-overlap Φ1 Φ1d Φ2 Φ2d, reset release ]── phases to every switch ◄─────────────┘
+                 │                          │           └ -Cd·v2 (damping, 1/13)   │   + SR latch,    │
+                 └─────── -Cg·v2 (resonator, Cg:Cint1 = 1:78, crossed) ────────────┘   clocked by pc  │
+      clk ─►[ logic: non-overlap Φ1 Φ1d Φ2 Φ2d, comparator clock pc, reset release ]── to every switch
       ibias ─►[ bias ]── vbn vbnc vbp vbpc to both OTAs
 
     v1[n+1] = v1 + b1 (x - y) - gr v2          b1 = 12/78, gr = 1/78
     v2[n+1] = (1 - eps2) v2 + c1 v1 - b2 y     c1 = 13/13, b2 = 4/13, eps2 = 1/13
     y = sign(v2)
 
-One block a file in `netlist/` (bias, ota1, int1_caps, ota2, int2_caps, dac, comp, logic; the
-wrappers int1, int2 and the top sdm only connect them); the drawn core's klayout.db script is
-`layout/int1.py`. Benches are plain ngspice decks in `benches/`; the product's measurement
-scripts are in `sdm/`; the error budget is `budget/budget.py`; the real-number model is in
-`model/`, the logic's RTL and benches in `logic/`, its flow in `flow/`.
-
-## The drawn core
-
-![The drawn core: int1_caps, ota1 and bias abutting](doc/img/int1_core.png)
-
-`layout/int1.py` (klayout.db, run by `make layout`) draws the three leaves of the first integrator
-from the kit's layers and writes each as its own GDS, plus a top cell `int1` in which they abut:
-int1_caps (96.0 × 118.0 µm, 11 328 µm²), ota1 (65.0 × 38.4 µm, 2 515 µm²) and bias (23.4 × 38.4 µm,
-908 µm²), 184.4 × 118.0 µm over all. Every wire between two leaves is a pair of met2 pins that
-meet at the shared edge, so signoff, which extracts each leaf alone, leaves no wire out.
-
-- **int1_caps** (picture below): 2 × 91 cap_mim_m3_1 units of 3.4 × 3.4 µm (Cint1 78, Cs1 12, Cg 1
-  a side) in a 15 × 16 array at 5.5 µm pitch with a ring of 58 dummy units (both plates on vss);
-  the n half is the p half mirrored about the centre line; in each half Cg sits at the centre
-  and the 12 Cs1 units point-symmetric about it, so Cs1's and Cint1's centroids sit on Cg. Top
-  plates (met4) on the summing and top-plate nodes; Cint1's top plates joined on met4, Cs1's and
-  Cg's on met5 straps; bottom-plate wires of Cs1 and Cg on met2 under Cint1's met3 bridges (the
-  output), away from the summing node; the summing node leaves on met4 through slots in the vss
-  ring and reaches ota1 between vss met2 shields, over vss met1 and under vss met3. The switches
-  stand in a row under each half with the phase bus outside them.
-- **ota1**: input pair 2 × 8 fingers interdigitated ABBAABBA by finger pairs, fold sources 2 × 12
-  and output sinks AABBBBAA, each row with end dummies and mirrored about the core's centre line;
-  the SC CMFB's eight capacitors are the same 3.4 µm MIM units; clocks and vcm run on met4 above
-  the vss rail.
-- **bias**: its mirror rows with end dummies (MN0 and MNB interdigitated ABBA), the kit's metal-1
-  jumper res_generic_m1 between the ports ibias and vbn drawn with its marker layer.
-
-![The int1_caps array](doc/img/int1_caps.png)
-
-`signoff run signoff/int1.toml` (kind analog, the CI run below) judges the three leaves alone:
-zero DRC errors in the KLayout deck and in Magic's full rules, an LVS match (netgen: 34, 35 and
-10 devices), extraction with capacitance only, and the locked row `ota1_pm_drawn` on the extracted
-netlists at every corner; its planted layout fault `cg_via_missing` (Cg's top-plate via4 left
-out, `tests/faults/cg_via_missing.patch`) fails LVS. The abutted top cell `int1` is not listed
-in any configuration (a listed parent would hide its leaves' layouts); its DRC was run once with
-a configuration of its own, not in CI: no error in either deck. Both pictures are generated by
-`make layout-png` (`layout/png.py`).
-
-**Coupling onto the summing nodes** (extracted, printed by `gres`'s post script `sdm/coupling.py`
-from each run's netlist; the same in every run, since it is one drawing): from v2-driven nets
-(v2p, v2n and Cg's bottom plates) 0.078 fF onto each of sump and sumn (0.3 % of Cg's 25.2 fF),
-from x and from the DAC lines 0.000 fF, from Cs1's bottom plates (x in Φ1, the DAC in Φ2) 0.84 fF
-(the fringe of neighbouring top plates; it moves x into v1 in Φ1 and back out in Φ2, a feed-in of
-0.28 % of b1 to int2, not a change of g). Every unit also carries about 1.44 fF of its met4 plate
-over its met3 plate beside the MIM, the same in every unit, so the ratios keep.
-
-## The model
-
-`model/sdm_model.sv` is a real-number SystemVerilog loop, one sample a clock, that reads as the
-loop equations with the circuit's errors (its header gives them in full):
-
-    y[n]    = sign(v2[n] - vos)                               y[0] = +1 (the reset state)
-    v1[n+1] = v1 + step(b1 (x - y) - gr v2 - eps1(v1) v1; sr1, tau1, tw) + n1
-    v2[n+1] = v2 + step(c1 v1 - b2 y - eps2(v2) v2; sr2, tau2, tw) + n2
-    eps_i(v) = eps_i + kin_i (1/A_i(v) - 1/A_i0)              the leak grows as the gain falls with swing
-    step(d)  = slew at sr, then settle with tau, within the window tw
-    n1, n2   = Gaussian, var 4kT(ΣCs)/Cint^2 + kin^2 sn/(4 tau)  (an ESTIMATE; seeded)
-
-The bench `model` (`sdm/modelbench.py`) runs, at the corner that signoff gives and through its
-netlist (so the drawn int1 is extracted there too), the block decks that set every parameter
-(`sdm/blockruns.py`): `gres` (b1, gr, c1, b2, eps1, eps2), `ota1_dc` and `ota2_dc` (gain at mid
-swing and least), `ota1_settle` and `ota2_settle` (slew rate and time constant of the Φ2 step,
-window), `comp` (offset, nominal run), `ota1_noise` and `ota2_noise` (input noise density at
-1 MHz from .noise, an estimate; output limits) and `capunit` (the MIM unit at the corner, times
-each capacitor's unit count in the netlists). It writes them to `params.txt` beside its result
-and runs the model at 65536 samples, −8 … −1 dBFS in 0.5 dB steps, tone at bin 331 (32.3 kHz:
-3rd and 5th harmonics in band), each amplitude averaged over 8 tone phases, and prints
-`sndr_peak_db`. No parameter is typed in; a missing figure fails the bench. The dc bench runs
-the same block decks beside its three transients and the model on the same inputs from the same
-reset state: `agree_pct`. OTA2's least gain, taken over ±0.8 V, is applied from 0.5 V of swing
-on (pessimistic). `make model` builds the model with Verilator; `tests/test_model.py` checks that
-with ideal parameters it gives sdm/loop.py's decisions sample for sample, that each error moves
-the SNDR as the error budget says, and that a missing or garbled parameter file fails.
-
-## The logic and its flow
-
-`logic/sdm_logic.sv` is the RTL of `netlist/logic.spice`: the generator's delay cells, gates and
-drivers are instances of the same sky130_fd_sc_hd cells, marked dont_touch; the release and dout
-flops are always_ff. `logic_tb` (`logic/tb/logic_tb.sv`, Verilator, the cells as timed stand-ins
-with the typical Liberty's delays) runs the logic around the model and counts failures of phase
-order, non-overlap order, complements, the release on a Φ1 fall (rst_n released at nine points
-of the clock, a short reset, a cancelled release), dout = y one Φ2 later and dout held at 0 under
-reset. `logic_reset` (Icarus, the kit's own cell models) fails on any unknown output after reset.
-`flow/run.py` (bench `flow`) runs the kit's stock OpenROAD flow (slow corner ss_100C_1v60, fast
-ff_n40C_1v95, 5 % derate), checks that the 28 generator cells come out untouched, times each
-corner alone on the routed database, and simulates the routed generator (hd cells, each net with
-its SPEF capacitance) driving the real int1, int2 and comparator at ff_cold: the least phase gap,
-held to 1.5 ns by the project's row `flow_gap` (second review, case 2).
+The comparator decides in the non-overlap gap before Φ1 (pc rises 0.54 to 0.80 ns after Φ2d ends),
+on a v2 that is held and settled. One block a file in `netlist/` (bias, ota1, int1_caps, ota2,
+int2_caps, dac, comp, logic; the wrappers int1, int2 and the top sdm only connect them); the drawn
+core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
+product's measurement scripts are in `sdm/`; the error budget is `budget/budget.py`; the
+real-number model is in `model/`, the logic's RTL and benches in `logic/`, its flow in `flow/`.
 
 ## Results
 
-Figures are from `signoff run` in the CI run of commit dc6c46e (`bash .ci/run` on a clean clone,
-empty HOME; signoff's spec/values.csv and the bench logs; the commit after it changes documents,
-plots and the datasheet's generator only; CI on it, commit d9bd35e, gave the same values.csv
-for both configurations, exit 0 in 102 minutes), except where a row names another run. Its last lines: `SIGNOFF PASS int1: 6 passed`
-(signoff/int1.toml) and `SIGNOFF PASS sdm: 3 passed` (signoff/sdm.toml: every row met, the
-stretch row printed, the three planted faults caught). Only a `SIGNOFF PASS` is signed off.
-`doc/datasheet.md` holds every row at every corner from the same run (generated by
-`make datasheet`). **model** marks a figure of the real-number model with its parameters from
-block runs at that corner; **extracted** marks a figure whose bench simulates bias, ota1 and
-int1_caps from their extracted layout (Magic, capacitance only) with every other cell of that
-bench extracted too; **extracted int1** marks one whose bench also uses blocks that are still
-schematics (int2, comparator, DACs, logic): signoff's own table calls those "met on the
-schematic", and its notes name the schematic cells (never bias, ota1 or int1_caps). The
-**schematic** column gives the same bench on the schematics (`signoff sim ... --schematic` at
-each corner, the drawn leaves without wire loads) where it was run, else the first cut's CI run
-(schematics with estimated wire loads, before the drawn core), marked †. Corners: tt 1.8 V 27 C;
-ss_cold 1.7 V −40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V −40 C.
+Figures from `signoff run` in the CI run of commit cbc35af (`bash .ci/run` on a clean clone with
+an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commit after it
+changes documents, plots, comments, the pending list, `make help`'s times and the datasheet
+generator's table reader only). Its last lines: `SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm
+(not signed off): 2 passed; open: spec; not applicable: ...` (exit 0). Only a
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in
+`signoff/pending`. `doc/datasheet.md` holds every row at every corner from the same run.
+Sources: **model**, the real-number model with its parameters from block decks at that corner;
+**whole modulator, int1 extracted**, a transistor bench of the whole modulator in which bias,
+ota1 and int1_caps are their extracted layout (Magic, capacitance only) and int2, the
+comparator, the DACs and the logic are schematics; **extracted**, every cell of the bench
+extracted; **schematic**; **RTL**; **routed logic**. Corners: tt 1.8 V 27 C; ss_cold 1.7 V
+−40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V −40 C.
 
-| figure (bench) | limit | source | tt | ss_cold | ss_hot | ff_cold | schematic tt / ss_cold / ss_hot / ff_cold |
-|---|---|---|---|---|---|---|---|
-| resonator g, signed (gres) | 0.0118–0.0139 | extracted int1 | 0.012722 | 0.012735 | 0.012726 | 0.012705 | 0.012801 / 0.012802 / 0.012793 / 0.012795 |
-| g over 20 mismatch samples at tt (gres) | 0.0118–0.0139 | extracted int1 | 0.012701–0.012736 | | | | 0.012781–0.012831 † |
-| OTA1 phase margin in its Φ2 network (ota1_ac; also int1.toml's ota1_pm_drawn) | ≥ 60° | extracted | 98.4 | 107.5 | 105.1 | 93.6 | 103.7 / 115.2 / 112.4 / 96.8 |
-| OTA1 least gain over ±0.5 V (ota1_dc) | ≥ 50 dB | extracted | 69.6 | 71.0 | 68.4 | 68.6 | 69.6 / 70.6 / 68.2 / 69.1 |
-| OTA1 settling error, 0.318 V step (ota1_settle, int2 as load) | ≤ 0.2 % | extracted int1 | 5.1e-4 | 4.6e-3 | 4.4e-4 | 9.5e-5 | 1.3e-4 / 6.9e-4 / 6.3e-5 / 3.1e-4 |
-| eps1, leak of int1 (gres) | — | extracted int1 | 6.1e-5 | 5.0e-5 | 6.2e-5 | 6.9e-5 | 5.6e-5 / 4.8e-5 / 5.9e-5 / 6.0e-5 |
-| eps2, damping of int2 (gres) | — (1/13 designed) | extracted int1 | 0.0774 | 0.0773 | 0.0773 | 0.0775 | 0.0774 / 0.0773 / 0.0773 / 0.0774 |
-| c1, int2's gain on v1 (gres) | — (1 designed) | extracted int1 | 0.9989 | 0.9990 | 0.9984 | 0.9988 | 0.9989 / 0.9989 / 0.9983 / 0.9989 |
-| bitstream mean error at +0.5 FS, 256 decisions (dc) | ≤ 3 % FS | extracted int1 | 1.56 | 1.56 | 1.56 | 2.34 | 1.56 at tt |
-| bitstream mean error at −0.5 FS, 256 decisions (dc) | ≤ 3 % FS | extracted int1 | 1.56 | 1.56 | 1.56 | 2.34 | 1.56 at tt |
-| supply current while converting, IBIAS included (dc) | ≤ 250 uA at tt | extracted int1 | 125.4 | 121.1 | 128.9 | 126.2 | 117.2 at tt |
-| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | extracted int1 | 8.7 | 7.2 | 8.7 | 9.2 | 8.2 / 6.7 / 8.2 / 8.2 † |
-| SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | extracted int1 | 42.0 | | | | 42.1 at tt (below) |
-| OTA2 phase margin in its Φ2 network (ota2_ac) | ≥ 45° | schematic | 95.5 | 108.6 | 100.3 | 92.6 | |
-| OTA2 least gain over ±0.8 V (ota2_dc, design bench `make design`) | ≥ 50 dB (plan) | schematic † | 63.9 | 63.3 | 57.0 | 63.9 | |
-| comparator offset, sigma over 20 mismatch samples at tt (comp) | reported | schematic | 4.89 mV | | | | 5.55 mV † (before the reset input) |
-| int1_caps area (int1_area) | reported | drawn | 11 328 µm² | | | | |
-| peak SNDR in 200 kHz, 65536 samples, 8 phases (model) | ≥ 45 dB (stretch 50) | model | 45.90 at −2.5 dBFS | 46.09 | 46.07 | 46.07 | error budget (model arithmetic): 45.36 dB with every error at its worse end |
-| model against transistors, largest bitstream-mean difference over −0.5, +0.25, +0.5 FS (dc) | ≤ 1.5 % FS | model and extracted int1 | 0.00 | 0.78 | 0.00 | 0.78 | |
-| logic bench failures (logic_tb, around the model, 755 clocks, 12 releases) | 0 | RTL | 0 (runs once) | | | | |
-| unknown outputs after reset (logic_reset, Icarus, 1210 checks) | 0 | RTL | 0 (runs once) | | | | |
-| routing and antenna violations (flow) | 0 | routed logic | 0 | | | | |
-| worst setup / hold slack, 5 % derate, slow and fast Liberty (flow) | ≥ 0 ns | routed logic | 2.841 / 69.54 (fast / slow corner) | | | | |
-| least phase gap of the routed generator, ff_cold, real int1, int2 and comparator loads (flow, project row) | ≥ 1.5 ns | routed logic, extracted int1 | 1.555 (p1db rise to p2b fall) | | | | 1.71 (phases.sp, 80 fF loads) |
+| figure (bench) | limit | source | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 46.12 | 46.16 | 45.88 | 46.08 |
+| SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | whole modulator, int1 extracted | 45.34 (model on the same input: 43.27) | | | |
+| bitstream mean error at +0.5 FS, 256 decisions (dc) | ≤ 3 % FS | whole modulator, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
+| bitstream mean error at −0.5 FS, 256 decisions (dc) | ≤ 3 % FS | whole modulator, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
+| model against transistors, largest bitstream-mean difference over three inputs (dc) | ≤ 1.5 % FS | model and whole modulator | 0.00 | 0.00 | 0.00 | 0.00 |
+| model against transistors, RMS state difference before the first differing decision (dc, project row; missed at ss_cold and ff_cold, in `signoff/pending`) | ≤ 2 % | model and whole modulator | 1.65 | 2.68 | 1.16 | 2.88 |
+| decisions against the held v2 beyond 20 mV, three records (dc, project row) | 0 | whole modulator, int1 extracted | 0 | 0 | 0 | 0 |
+| supply current while converting, IBIAS included (dc) | ≤ 250 µA at tt | whole modulator, int1 extracted | 126.2 |  |  |  |
+| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | whole modulator, int1 extracted | 8.7 | 7.7 | 8.7 | 8.7 |
+| resonator g, signed (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012723 | 0.012736 | 0.012727 | 0.012705 |
+| g over 20 mismatch samples at tt (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012702–0.012737 | | | |
+| OTA1 phase margin in its Φ2 network (ota1_ac; int1.toml's ota1_pm_drawn) | ≥ 60° | extracted | 98.4 | 107.5 | 105.1 | 93.6 |
+| OTA1 least gain over ±0.5 V (ota1_dc) | ≥ 50 dB | extracted | 69.6 | 71.0 | 68.4 | 68.6 |
+| OTA1 settling error, largest step (ota1_settle, int2 as load) | ≤ 0.2 % | int1 extracted, int2 schematic | 4.4e-04 | 4.8e-03 | 4.4e-04 | 1.3e-04 |
+| OTA2 phase margin in its Φ2 network (ota2_ac) | ≥ 45° | schematic | 95.5 | 108.6 | 100.3 | 92.6 |
+| comparator offset, σ over 20 mismatch samples at tt (comp) | reported | schematic | 4.88 mV | | | |
+| comparator offset that the model takes, mismatch draw seed 1 (model's comp deck) | reported | schematic | 0.89 mV | 0.81 mV | 1.22 mV | 0.56 mV |
+| int1_caps area (int1_area) | reported | drawn | 11328 µm² | | | |
+| logic bench failures (logic_tb, around the model) | 0 | RTL | 0 (runs once) | | | |
+| unknown or wrong outputs under reset (logic_reset, Icarus) | 0 | RTL | 0 (runs once) | | | |
+| routing and antenna violations (flow) | 0 | routed logic | 0 | | | |
+| worst setup / hold slack, slow and fast Liberty, 5 % derate (flow) | ≥ 0 ns | routed logic | 2.881 / 69.418 | | | |
+| least phase gap of the routed generator at ff_cold, real loads (flow, project row) | ≥ 1.5 ns | routed logic, int1 extracted | 1.788 | | | |
 
-The schematic dc figures at tt are one `signoff sim ... dc --corner tt --samples 0 --schematic`
-run (run-time run below); the schematic sine figure is one `signoff sim signoff/sdm.toml sine
---corner tt --samples 0` run made while the leaves were being drawn (their schematics without
-wire loads). The dc mean errors move in steps of one decision in 256 (0.78 % FS); the ideal loop
-from the same reset state gives 1.56 % FS at ±0.5 FS, and ff_cold's 2.34 % is one decision more.
-The supply current rises by 8 µA at tt with extraction: 8 µA is about 0.7 pF charged through
-1.8 V each clock, the size of the drawn wiring on the switched nets (int1_caps alone has 0.27 pF
-of extracted capacitance on its phase nets); not separated further.
+Open (`signoff/pending`, each with its figure and reason): the project's trajectory row at
+ss_cold and ff_cold, where the model drifts from the transistors by an int1 error of up to 0.1 %
+of the input's step that it lacks (failure notes, entry 48); CI's run time against its 30-minute aim; and the crossing sf −40 C 1.7 V, where
+one non-overlap gap reads 4.013 ns against the plan's 4 ns (entry 49).
 
-![Spectrum of the transistor sine record at tt](doc/img/sine_tt_spectrum.png)
+![Spectrum of the transistor sine record at tt, with the model on the same input](doc/img/sine_tt_spectrum.png)
 
-The spectrum above is the CI run's sine record at tt (extracted int1), plotted by
-`sdm/plot_spectrum.py` (generated file, periodic Hann as the SNDR script); sndr_db = 42.03 dB, counting every in-band bin but DC
-0–1 and the tone ± 1 (review F1). The ideal loop (`sdm/loop.py`) from the same reset state and
-tone phase gives 44.8 dB. A 1024-decision record's SNDR moves by several dB with the tone's phase:
-over eight phases at bin 5 of 1024 the ideal loop gives 43.6 to 47.3 dB (`make budget`, section 5,
-model), so the sine row is a coarse check of the transistor loop and the model carries SNDR. Noise
-of this clocked circuit is not in a transient run (ngspice's devices are silent there); the
-model's and the budget's kT/C and OTA noise figures are estimates.
+The sine record at tt from the same CI run (whole modulator, int1 extracted; plotted by
+`sdm/plot_spectrum.py` from the run's `records.txt`, generated file): 45.34 dB, counting every
+in-band bin but DC 0–1 and the tone ± 1, beside the model on the same input samples from the same
+reset state, 43.27 dB (thermal noise estimate off). The two loops take the same 115 decisions,
+with held states 1.6 % apart (RMS), then part, so the two figures are two realisations: a
+1024-decision record's SNDR moves by several dB with the tone's phase. The 4096-decision record of `make sine-long` at tt (circuit of commit bb863a0,
+before the logic's junction estimate) read 46.37 dB against the model's 44.11 dB on its input,
+with no decision against the held v2 (verification notes). Noise of this clocked circuit is not
+in a transient; the model's kT/C and OTA noise are estimates (.noise).
 
 ![Model SNDR against amplitude at each corner](doc/img/model_sndr_amplitude.png)
 
 The model bench's sweep at each corner in the same CI run (model; parameters from that corner's
-block runs, `params.txt` beside each result; plotted by `doc/datasheet.py`, generated file). The
-peaks, 45.90 to 46.09 dB at −2.5 dBFS, sit 0.4 to 0.6 dB under the noiseless ideal loop's 46.44 dB:
-the error budget with the same circuit figures gave 45.77 to 46.01 dB (model arithmetic). The
-margin to the 45 dB row is 0.9 dB at tt. With the planted fault `cd_uncrossed` (Cd sampling its
-own side, eps2 = −1/13) the same bench reads 39.10 to 39.24 dB.
+block runs, the comparator's offset from mismatch draw seed 1; plotted by `doc/datasheet.py`,
+generated file). The peak-SNDR rows rest on it: 46.12 dB at tt, 46.16 dB at ss_cold, 45.88 dB at ss_hot and 46.08 dB at ff_cold, each at
+−2.5 dBFS: 0.88 dB over the 45 dB row at its worst.
 
-**Run time (finding R9).** The CI run of commit dc6c46e (`bash .ci/run`, 8 cores) took 99 minutes
-of wall time and 559 CPU minutes (the drawn core's CI run, commit 631054f: 77 and 382; the first
-cut's: 50 and 270): signoff/int1.toml 16 s; in signoff/sdm.toml the longest bench is the sine
-record at tt, 65 minutes of wall time, which signoff started 26 minutes in (it takes the rows in
-the locked file's order); the dc bench took 37 to 49 minutes a corner (three transients and the
-model's block decks each), the model bench 8 to 9 minutes a corner, the flow 5 minutes, the
-planted faults 7 minutes. Whole-modulator seconds a clock, the dc bench at tt (three parallel
-runs of 302 clocks each), schematic and extracted run side by side on the 8-core machine (6
-simulations of theirs and 2 others at once): **2.37 s of CPU a clock on the schematics, 3.22 s
-with the extracted int1 leaves** (+36 %; 12.3 and 16.7 minutes of wall time). Against the plan's
-1.2 s a clock the budget is **missed**, and listed in `signoff/pending`; most of the cost is the
-sky130_fd_sc_hd phase logic, and extraction adds about 500 wire capacitors. The 30-minute aim is
-missed, the 120-minute limit held; on a 2-core machine the 559 CPU minutes would not fit in 120
-minutes.
+Run time: the CI run above took 68.2 minutes of wall time and 383 CPU minutes on 8 cores (with
+about 20 CPU minutes of other simulations beside it in its first 25 minutes: the phases and flow
+runs of a mend that was not kept, failure notes, entry 49). The aim is 30 minutes and 200 CPU
+minutes, missed and listed in `signoff/pending`; the CI run of bb863a0, with the 4096-decision
+sine record running beside it, took 56.0 and 342. The sine record at tt is the floor: 1092 clocks in one ngspice thread, 64
+minutes here at 3.5 s of CPU a clock (720 Newton iterations and 133 time points a clock, ngspice's
+own counts). `make demo` takes 7.6 minutes, at 3.1 s of CPU a clock at tt with its three
+records at once; `doc/verification.md` gives each
+bench's share and the run-time studies.
+
+
+### Run-time changes, before and after
+
+Each change that made a bench cheaper, with the figures it must keep (g within 2e-5, the same dc
+decisions or one apart with the reason, SNDR within 0.3 dB) measured before and after on the same
+circuit:
+
+| change | cost before → after | figures before → after |
+|---|---|---|
+| block decks: a step limit where the deck has no fast edge, the KLU solver, a faster CMFB search (`signoff sim` of each at the four corners, one run at a time) | the model's block decks at tt 575 → 239 s of CPU; gres 122 → 45 s, ota1_settle 143 → 65 s, comp 66 → 22 s at tt | g 0.0127217 → 0.0127226 at tt, 0.0127349 → 0.0127351 at ss_cold, 0.012726 → 0.0127271 at ss_hot, 0.0127051 → 0.0127055 at ff_cold (largest change 1.1e-6); b1, b2, c1 within 5e-5; OTA gains within 2e-4 dB and phase margins within 1e-4°; comparator decision times within 0.1 ps; OTA1's settling error 5.1e-4 → 4.4e-4 % at tt, 4.6e-3 → 4.9e-3 % at ss_cold (limit 0.2 %); noise densities unchanged |
+| dc transients released after 12.6 clocks instead of 30.6 (start-up ends by 9.2 clocks; `signoff sim` of dc at tt, both) | 302 → 269 clocks a record | the same 768 decisions but the +0.5 FS record's from decision 193 on; the three bitstream means equal. The 18 clocks of extra settling leave the OTAs' and references' state at the release a little different, and the difference grows in the loop until a decision near the threshold goes the other way |
+| the logic's cells with their junction estimate (a design fix, failure notes, entry 47; its cost shown for the record) | at ff_cold 1423 → 1154 Newton iterations a clock (−0.5 FS record, up to decision 101); at tt 698 → 715 (dc) and 712 → 720 (sine), in the CI runs of bb863a0 and cbc35af | a design change, so decisions may move: at tt the three records keep their first 58, 42 and 108 decisions and then differ at decisions near the threshold (the old records had parted from the model at 58, 42 and 100, the new ones follow it for 116, 256 and 100); the bitstream means are equal; the sine record reads 45.34 dB against 47.34 dB, with the model on the same input at 43.27 dB both times (it follows the model for 115 decisions instead of 12); g and every block figure unchanged (their decks have no logic) |
+
+The sine record's SNDR moved by the comparator's new clock (a design fix, failure notes, entry
+43), not by a run-time change, so it has no before-and-after pair here.
 
 ## Commands
 
-Set up and run the main job (the whole modulator on transistors at the typical corner, a -3.5 dBFS
-tone at 31.25 kHz; prints the bitstream mean `mean_fs` and `sndr_db`):
+Set up and run the main job, the whole modulator on transistors at tt converting three DC inputs
+(−0.5, +0.25 and +0.5 FS, 128 decisions each) beside the model on the same inputs; it prints the
+bitstream means, their errors, the supply current and the model's agreement:
 
     make setup demo
 
-Pass the tests (unit tests of the scripts and the model, the list of what is still open, the
-drawn core's GDS from `layout/int1.py`, the model's binary, then `signoff run` on every
-configuration in `signoff/`: `int1.toml`, the drawn leaves alone, and `sdm.toml`, the whole
-specification):
+Pass the tests: unit tests of the scripts, the model and the logic, the list of what is still
+open, the drawn core's GDS, the model's binary, then `signoff run` on every configuration in
+`signoff/` (`int1.toml`, the drawn leaves alone, and `sdm.toml`, the whole specification):
 
     make check
 
-`.ci/run` installs what the checks use and runs `make check`.
+`.ci/run` installs what the checks use and runs `make check`. `make help` lists every target.
+Wall times on this 8-core machine:
+
+| command | what it runs | wall time here |
+|---|---|---|
+| `make setup` | the Python packages that the scripts and tests import | under a minute |
+| `make demo` | the main job (above) | 8 minutes (4 cores busy) |
+| `make check` | the tests (above); what `.ci/run` calls | 56 to 68 minutes on 8 cores (CI runs above) |
+| `make test` | unit tests of the scripts, the model and the logic | 25 seconds |
+| `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 20 s, ota1_ac 5 s, gres 45 s, startup 4 min, model 7 min, dc 25 to 45 min, sine 55 min |
+| `make sine-long` | the 4096-decision sine record at tt beside the model | 3 hours |
+| `make design` | ron, phases and ota2_dc at the four corners | 10 minutes |
+| `make crossings` | each block's shortest bench at the crossings, doc/crossings.md | 7 minutes |
+| `make layout`, `make layout-png` | the drawn core's GDS; its pictures | seconds |
+| `make model` | the real-number model's binary (Verilator) | 15 seconds |
+| `make flow` | the logic through the kit's OpenROAD flow | 5 minutes |
+| `make budget` | the error budget, doc/budget.md (model arithmetic) | 6 minutes on 5 cores |
+| `make datasheet RUN="..."` | doc/datasheet.md from the last whole signoff run | seconds |
+| `make hd-cells` | netlist/hd_cells.spice from the kit's cells | seconds |
+| `make help` | every target with its time | |
+
+The benches: signoff/sdm.toml lists gres, ota1_dc, ota1_ac, ota1_settle, ota2_ac, comp, startup,
+sine, dc, model, logic_tb, logic_reset and flow; benches/design.toml ron, phases and ota2_dc;
+benches/crossings.toml the crossings' benches; benches/long.toml sine_long; benches/demo.toml
+demo. The decks capunit, ota1_noise, ota2_noise and ota2_settle are the model's block decks and
+run inside `make sim BENCH=model`; dc.sp and sine.sp run inside the dc and sine benches.
 
 ## Tools this project needs
 
 - **signoff** (`/usr/local/bin/signoff`): the project's sign-off. It runs the benches at the
   corners of the locked limits (`signoff/sdm.limits.toml`, a copy of the shared lock) and holds
-  each figure to the specification. Only its last line `SIGNOFF PASS` is a sign-off; `SIGNOFF
+  each figure to the specification. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF
   OPEN` means every failure is on `signoff/pending`, the one list of unmet rows and parts not
   built yet.
 - ngspice 45 with the SKY130 kit under `$PDK_ROOT` (sky130_fd_pr devices, cap_mim_m3_1,
@@ -251,13 +191,19 @@ specification):
 
 ## Documents
 
-- `doc/datasheet.md`: the datasheet: pins, conditions, every row at every corner with its source
-  and the run that made it, the model's parameters and the main plots (generated by
-  `make datasheet RUN="..."` from a whole signoff run, `doc/datasheet.py`).
-- `doc/budget.md`: the error budget (generated by `make budget`; model arithmetic, not a circuit),
-  with the 45 dB row's worst case and its margin at each corner.
-- `doc/design_review.rst`: the project's review document: the review table, one row a
-  design-review finding (R1–R10 of the plan's review, F1–F4 of the first cut's) with its test or
-  run and result, and the cases of the second review of the plan.
+- `doc/datasheet.md`: pins, conditions, every row at every corner with its source (read from each
+  bench's own run record) and the run that made it, the model's parameters and the main plots
+  (generated by `make datasheet RUN="..."` from a whole signoff run).
+- `doc/design.md`: design notes: the drawn first integrator and the couplings onto its summing
+  nodes, the model, the logic and its flow.
+- `doc/verification.md`: where each figure comes from, the model against the transistors, and
+  where CI's time goes, with the run-time studies.
+- `doc/crossings.md`: each block's shortest bench at the crossings of the corner ranges
+  (generated by `make crossings`).
+- `doc/budget.md`: the error budget (generated by `make budget`; model arithmetic, not a
+  circuit), with the 45 dB row's worst case and its margin at each corner.
+- `doc/design_review.rst`: the review table, one row a design-review finding (R1 to R10 of the
+  plan, F1 to F4 of the first cut, F5 to F11 of the drawn core, the model and the logic) with its
+  test or run and result, and the cases of the second review of the plan.
 - `doc/failures.md`: each design failure met, with cause and fix.
-- `doc/img/`: the plots that the README shows (generated).
+- `doc/img/`: the plots that the documents show (generated).

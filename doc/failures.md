@@ -204,7 +204,8 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     run (the old circuit lost it after 20). The sine record at tt now reads 47.34 dB; the model on
     the same input reads 43.27 dB, but the two part after 12 decisions (at a v2 of 11 mV), so the
     pair is two realisations, not a deficit (the 4096-decision comparison is in the verification
-    notes). Its 16 decisions that disagree with the held v2 all lie within 14 mV of the threshold
+    notes); with the logic's junction estimate (entry 47) the record reads 45.34 dB and follows
+    the model for 115 decisions. Its 16 decisions that disagree with the held v2 all lie within 14 mV of the threshold
     and repeat the previous decision no more often than not (7 of 16). Runs: sine and dc at tt,
     before and after; the project row `decision_sign` now holds it at every corner.
 44. **The agreement row could not see a wrong model** (review F5). Three 256-decision means are
@@ -243,16 +244,31 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     fewer Newton iterations a clock (1154 against 1423 at −0.5 FS, 1179 against 1451 at +0.25 FS). The lost decision had
     also moved ff_cold's bitstream mean at −0.5 FS by one decision in 256 (0.78 % FS) towards the
     input. Runs: dc at ff_cold in that CI run; the reruns of both records in the working tree.
-48. **The model drifts from the transistors at ff_cold** (review F5; open). The trajectory row
-    reads 2.82 % at ff_cold in the CI run of bb863a0 (2.88 % with the logic's junction
-    estimate) against its 2 %, while tt reads 0.59 %. Taken step by step (the loop equations
+48. **The model drifts from the transistors at ff_cold and ss_cold** (review F5; open). The
+    trajectory row read 2.82 % at ff_cold in the CI run of bb863a0 against its 2 %, while tt
+    read 0.59 %; with the logic's junction estimate (CI of cbc35af) it reads 2.88 % at ff_cold,
+    2.68 % at ss_cold, 1.65 % at tt and 1.16 % at ss_hot, the records now following the model
+    for longer (up to all 256 decisions), over which a steady offset weighs more. Taken step by step (the loop equations
     with ff_cold's parameters, from each held transistor state and decision to the next) the
-    residual is under 0.2 mV RMS, but its mean at ±0.5 FS is 0.04 to 0.1 mV a cycle in int1,
-    of the input's sign and against the model's b1 x: about 0.1 % of the input's step. The
-    resonator holds a steady int1 error in v2 at 1/gr = 78 times its size, so v2 runs 5 to 8 mV
-    off the model over the 73 to 167 decisions before the first differing one, with v1 within
-    0.5 mV. gres measures b1 with ±1 FS steps only, so the model has no parameter for a gain of
+    residual is under 0.2 mV RMS, but its mean is 0.04 to 0.25 mV a cycle in int1 (at ff_cold
+    of the input's sign at ±0.5 FS, against the model's b1 x: about 0.1 % of the input's step). The
+    resonator holds a steady int1 error in v2 at 1/gr = 78 times its size, so v2 runs 2 to 8 mV
+    off the model over the decisions before the first differing one, with v1 within 0.5 mV. gres measures b1 with ±1 FS steps only, so the model has no parameter for a gain of
     the input path that depends on its level. Not fixed: the row stays in signoff/pending with
     its figure; a fix is a block bench of int1's input step at ±0.5 FS beside the DAC's, and a
-    parameter for it in the model. Runs: dc at every corner (CI of bb863a0) and at ff_cold
-    (working tree); the step-by-step fit in the working tree.
+    parameter for it in the model. Runs: dc at every corner (CI of bb863a0 and of cbc35af) and
+    at ff_cold (working tree); the step-by-step fit in the working tree.
+49. **The non-overlap passed 4 ns at a crossing** (review F9; open). After the logic's cells
+    got their junction estimate (entry 47), `make crossings` on commit cbc35af read 4.013 ns
+    from p1d's fall to p2's rise at sf, −40 C, 1.7 V against the plan's 1.5 to 4 ns (3.609 ns
+    before); the other three gaps read up to 3.52 ns there, the locked corners 1.87 to 2.93 ns,
+    and the integration window there, 72.69 ns, still meets its 72 ns. Cause: slow nfets and fast pfets
+    lengthen the delay line's falling edges more than its rising ones, and the estimate slowed
+    every cell by about a tenth. One mend was tried and not kept: D2's last delay cell as a
+    dlygate4sd1 gives 3.62 ns at that crossing (sd2: 3.63 ns), but the least gap falls to
+    1.66 ns at ff_cold on the phases bench and to 1.56 ns on the routed generator with its real
+    loads, 62 ps above the hard 1.5 ns that guards against overlap, and the drawn cells' smaller
+    junctions would lower it further. The 4 ns bound guards the integration window, which still
+    holds (72.69 ns against 72 ns). The case is in signoff/pending as `crossing:sf_cold_lv`
+    until the logic is drawn and extracted. Runs: make crossings, doc/crossings.md; phases at
+    the four corners and the two crossings, and the flow bench, with each variant.

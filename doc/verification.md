@@ -46,23 +46,91 @@ On the tt records of tests/cases/dc_records_tt.txt the model with its own parame
 first differing decision is printed (`traj_cycles`) but not bound: it is 42 to 100 with the right
 model and 3 to 34 with the wrong ones at tt, too close to make a row.
 
+The row is missed at ff_cold (2.88 %) and ss_cold (2.68 %) in the CI run of cbc35af (tt 1.65 %,
+ss_hot 1.16 %), and stands in `signoff/pending`: int1 takes 0.04 to 0.25 mV a cycle more or less
+than the model's b1 x, up to about 0.1 % of the input's step, and the resonator holds that in v2
+as a 2 to 8 mV offset (failure notes, entry 48). The wrong
+models of the tests read 16 % and more at their worst input, so the miss does not blur the
+row's purpose; it is a model error of its own, open until the model has the parameter.
+
 The same records show whether the comparator decided on the v2 that the model decides on. The
 project row `decision_sign` counts decisions of the opposite sign to the held v2 by more than
-20 mV (four times the comparator's offset sigma); it must be 0.
+20 mV (four times the comparator's offset sigma); it must be 0. It reads dout, so it also counts
+a register that loses a decision: at ff_cold it counted two, each a decision that the DACs took
+right and dout's flop lost across one long time step, until the logic's cells had junctions
+(failure notes, entry 47). The loop equations' one-step residual tells the two apart: a
+comparator error leaves it small, a lost register value makes it 2 b1 and 2 b2.
 
 The sine bench prints the model's SNDR on the record's own input samples beside the transistor
 figure (`model_sndr_db`, noise off; `model_noise_sndr_db`, noise estimate on). A 1024-decision
 record's SNDR moves by several dB with the tone's phase, so only this pairing says whether the
 transistor loop is worse than its model. `make sine-long` runs a 4096-decision record at tt for
-the same comparison outside CI.
+the same comparison outside CI. Its run on the circuit of commit bb863a0 (before the logic's junction
+estimate; build/signoff/long.sim.sine_long, 3 hours): the transistors read 46.37 dB over 4096
+decisions, the model on the same input samples from the same reset state 44.11 dB (44.84 dB
+with its noise estimate on), and no decision lay against the held v2 beyond 20 mV. The two loops
+part after 12 decisions, as in the 1024-decision record, so the pair are two realisations of the
+same loop; over 4096 decisions the transistor loop is not worse than its model, and the model
+that carries the SNDR rows reads 2.3 dB lower on this record (failure notes, entry 43).
 
 ## Run time
 
-CI_RUN_TIME
+Every figure below is from a clean clone with an empty HOME on this 8-core machine, timed by
+`/usr/bin/time -v bash .ci/run` (wall time, and user plus system CPU time of every process), and
+from the run folders' file times (wall minutes a bench run).
+
+| CI run | wall minutes | CPU minutes | longest bench |
+|---|---|---|---|
+| commit dc6c46e (before this work) | 99 | 559 | sine, 65 minutes, started 26 minutes in |
+| commit 391586d | 82 | 467 | sine, 53 minutes, started 23 minutes in |
+| commit bb863a0 (cheaper block decks, shorter reset, rows reordered, pc clock; the 4096-decision sine record ran beside it) | 56.0 | 342 | sine, 51.9 minutes, started at once |
+| commit cbc35af (the logic's cells with their junction estimate; about 20 CPU minutes of other simulations beside it in its first 25 minutes) | 68.2 | 383 | sine, 63.9 minutes, started at once |
+
+Wall minutes a run in the CI run of cbc35af, from the run folders (several runs at once on
+8 cores, the dc transients at nice 5):
+
+| bench | runs | minutes a run | started, minutes in | ended, minutes in |
+|---|---|---|---|---|
+| sine | 1 | 63.9 | 0 | 63.9 |
+| dc | 4 | 42.6 to 52.6 | 0 | 52.6 |
+| model | 4 | 6.1 to 11.0 | 0 | 16.5 |
+| gres | 24 | 0.7 to 1.5 | 10.9 | 20.6 |
+| ota1_dc, ota1_ac, ota1_settle, ota2_ac | 16 | 0.1 to 1.4 | 19.9 | 23.4 |
+| startup | 4 | 5.7 to 8.1 | 22.2 | 36.4 |
+| comp | 20 | 0.4 to 0.5 | 28.4 | 32.9 |
+| logic_tb, logic_reset | 2 | 0.6, under 0.1 | 32.8 | 33.4 |
+| flow | 1 | 6.8 | 32.9 | 39.7 |
+
+signoff/int1.toml took under a minute before it, and the planted faults 3.4 minutes after the sine
+record.
+
+The sine record is the floor: 1092 clocks of the whole modulator in one ngspice thread, started
+first. Everything else ends while it runs; the dc transients, four corners of three records
+each, run beside it. The target of 30 minutes and 200 CPU minutes is missed and stays in
+`signoff/pending` with these figures: no simulator option or leaner generator that keeps the
+decisions comes near half the cost (below), and nothing may be cut.
 
 ### The whole-modulator transient
 
-WHOLE_MOD
+ngspice's own counts (`.option acct`, printed by every dc and sine deck through `rusage all`;
+the dc and sine benches print them a clock as `iterations_per_clock`, `timepoints_per_clock`
+and `cpu_s_per_clock`), the whole modulator with bias, ota1 and int1_caps extracted:
+
+| run | corner | Newton iterations a clock | time points a clock | CPU seconds a clock |
+|---|---|---|---|---|
+| sine, CI of bb863a0 | tt | 712 | 131 | 2.85 (machine full) |
+| sine, CI of cbc35af | tt | 720 | 133 | 3.51 (machine full, and the runs beside it) |
+| dc, CI of bb863a0 | tt / ff_cold | 698 / 1448 | 131 / 154 | 8.4 / 11.0 (nice 5, machine full) |
+| dc, CI of cbc35af | tt / ff_cold | 715 / 1185 | 134 / 157 | 9.7 / 11.6 (nice 5, machine full) |
+| dc at ff_cold alone on the machine (signoff sim, working tree of cbc35af) | ff_cold | 1185 | 157 | 4.5 (three records and the block decks at once) |
+| demo (make demo, three 128-decision records at once) | tt | 714 | 134 | 3.09 (three records and the block decks at once, the machine otherwise idle) |
+
+The iterations and time points a clock do not depend on the machine's load; the CPU seconds do,
+strongly (the same deck reads 2.4 to 3 times as many seconds a clock with 8 simulations beside
+it as alone). The plan's budget of 1.2 s of CPU a clock at tt is missed: at about 700 Newton
+iterations and 130 time points a clock, a clock costs about 3 s of CPU on this machine with only the demo's runs on it.
+The logic's kit cells with their junction estimate (failure notes, entry 47) cut ff_cold's
+iterations a clock by about a fifth and left tt's nearly as they were.
 
 ### Simulator options that were tried
 
@@ -102,8 +170,25 @@ run-time change must keep the dc decisions, and it is not used either.
 
 ### The logic's share
 
-LOGIC_SHARE
+The logic is 226 of the transient's 508 MOSFETs (the kit's hd cells, one device a finger), and
+every Newton iteration evaluates all of them. On the same 40-clock deck (old comparator clock)
+the whole modulator took 30207 iterations; the logic alone with 80 fF loads took 33048, and the
+analog blocks alone, driven by ideal phase pulses for this measurement only, 23682 at 2.4 times
+less time per iteration. Nearly all time points fall within 8 ns of a clock edge, where the
+delay line, the gates and the switches all move. Measured changes of the generator:
 
-## Couplings onto the summing nodes
+| change (measurement) | iterations | time points | note |
+|---|---|---|---|
+| none | 30207 | 5380 | |
+| inv_2 drivers instead of inv_4 | 28051 | 4963 | 32 devices fewer; inv_2 was the first cut's driver and was dropped for its complement skew (failure notes) |
+| 1 ns clock edges from the bench | 28990 | 5135 | the bench's source, not the IP |
+| 3 fF of wire on each inner net | 34227 | 6630 | slower edges cost more points |
+| three delay cells fewer (logic alone) | 28330 of 33048 | 5972 of 6578 | misses the 1.5 ns gap at ff_cold |
+| no flops (logic alone) | 30704 of 33048 | 6558 of 6578 | not a circuit |
+| comparator clock pc added | 29354 | 5427 | the design now |
 
-COUPLING
+No generator built from the kit's cells with the gaps that the switches need comes near half the
+cost, so the generator keeps its structure; pc added two cells.
+
+The couplings that the extraction adds onto int1's summing nodes are in the design notes, with
+the drawn core.
