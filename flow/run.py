@@ -25,6 +25,7 @@ import json, os, re, shutil, subprocess, sys, time
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..'))
 sys.path.insert(0, ROOT)
 from sdm import decks  # noqa: E402  (the kit's hd cell subcircuits)
+from sdm import hd_cells  # noqa: E402  (the logic's cells with their junction estimate)
 from sdm.spectrum import RecordError  # noqa: E402
 WORK = os.path.abspath(os.path.join(os.environ['SIGNOFF_DIR'], 'flow') if os.environ.get('SIGNOFF_DIR')
                        else os.path.join(ROOT, 'build', 'flow'))
@@ -293,10 +294,9 @@ def simulate_gaps(insts):
     # the logic's cells with their estimated junction areas (netlist/hd_cells.spice; signoff's
     # netlist holds them only where the bench lists logic); other cells, such as the bench's
     # drivers, come from the kit as they are
-    hd_path = os.path.join(ROOT, 'netlist', 'hd_cells.spice')
-    subckts = lambda text: set(re.findall(r'^\.subckt\s+(sky130_fd_sc_hd__\w+)', text, re.M | re.I))
-    have = subckts(open(net).read()) if net else set()
-    hd = subckts(open(hd_path).read())
+    hd_path = hd_cells.OUT
+    have = decks.hd_defined(open(net).read()) if net else set()
+    hd = decks.hd_defined(hd_path.read_text())
     if not hd <= have:
         if have & hd:
             fail(f'the netlist holds some of the cells of {hd_path} but not all: {sorted(hd - have)}')

@@ -32,6 +32,17 @@ def inline(path: Path) -> list[str]:
     return out
 
 
+def hd_defined(text: str) -> set[str]:
+    """The sky130_fd_sc_hd cells that a netlist's text defines as subcircuits."""
+    return set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", text, re.MULTILINE | re.IGNORECASE))
+
+
+def hd_used(lines: list[str]) -> set[str]:
+    """The sky130_fd_sc_hd cells that a deck's or netlist's lines name, comment lines left out."""
+    return {w for ln in lines if not ln.lstrip().startswith("*")
+            for w in re.findall(r"\bsky130_fd_sc_hd__\w+", ln)}
+
+
 def kit_cells(names: set[str]) -> list[str]:
     """The subcircuits of the named sky130_fd_sc_hd cells, from the kit's SPICE."""
     out, keep = [], False
@@ -75,9 +86,8 @@ def write(src: Path, run: Path, params: dict | None = None, header: Path | None 
             raise RecordError(f"{src}: no '.param {name} =' line to set")
         body = [f".param {name} = {value}" if pat.match(ln) else ln for ln in body]
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    have = set(re.findall(r"^\.subckt\s+(sky130_fd_sc_hd__\w+)", netlist.read_text(), re.MULTILINE | re.IGNORECASE))
-    used = {w for ln in body if not ln.lstrip().startswith("*")
-            for w in re.findall(r"\bsky130_fd_sc_hd__\w+", ln)}
+    have = hd_defined(netlist.read_text())
+    used = hd_used(body)
     head = [title, f".include {header or os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     head += kit_cells(used - have) if used - have else []
     run.mkdir(parents=True, exist_ok=True)

@@ -31,8 +31,7 @@ DEVICE = re.compile(r"^(X\S+ .* sky130_fd_pr__\w+ w=)(\S+)u (l=\S+u)\s*$")
 
 def cells_used() -> set[str]:
     """The hd cells that netlist/logic.spice instantiates."""
-    body = [ln for ln in LOGIC.read_text().splitlines() if not ln.lstrip().startswith("*")]
-    return {w for ln in body for w in re.findall(r"\bsky130_fd_sc_hd__\w+", ln)}
+    return decks.hd_used(LOGIC.read_text().splitlines())
 
 
 def with_junctions(lines: list[str]) -> list[str]:
