@@ -43,9 +43,10 @@ real-number model is in `model/`, the logic's RTL and benches in `logic/`, its f
 ## Results
 
 Figures from `signoff run` in the CI run of commit cbc35af (`bash .ci/run` on a clean clone with
-an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commit after it
-changes documents, plots, comments, the pending list, `make help`'s times and the datasheet
-generator's table reader only). Its last lines: `SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm
+an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
+change documents, plots, comments, the pending list, `make help`'s times, the datasheet
+generator's table reader, and three copies of the hd-cell regexes into one helper each in
+`sdm/decks.py`, with the same decks and the same flow gap). Its last lines: `SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm
 (not signed off): 2 passed; open: spec; not applicable: ...` (exit 0). Only a
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`. `doc/datasheet.md` holds every row at every corner from the same run.
