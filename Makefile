@@ -7,7 +7,7 @@ CORNER ?= tt
 # the configurations whose benches `make sim` runs, searched in this order
 SIM_CONFIGS = signoff/sdm.toml signoff/int1.toml benches/design.toml benches/long.toml benches/crossings.toml benches/demo.toml
 
-.PHONY: all help setup check test hd-cells layout layout-png signoff pending demo sim sim-bench sine-long design budget cases datasheet clean
+.PHONY: all help setup check test hd-cells layout layout-png signoff pending demo sim sim-bench sine-long crosstalk design budget cases datasheet clean
 
 # the real-number model (target model: build/model/model_tb), the logic's benches and its flow
 include model/model.mk
@@ -27,13 +27,15 @@ help:
 	@echo "make sim BENCH=b   one bench at CORNER (default tt) from whichever configuration lists it:"
 	@echo "                   $(SIM_CONFIGS)"
 	@echo "make sine-long     the 4096-decision sine record at tt beside the model (about 3 hours)"
+	@echo "make crosstalk     the I/Q pair at tt, a tone on I and DC on Q: the tone's line in Q (about 1 hour)"
 	@echo "make design        ron, phases and ota2_dc at the four corners (about 10 minutes)"
 	@echo "make crossings     each block's shortest bench at the crossings, doc/crossings.md (about 7 minutes)"
 	@echo "make layout        the drawn core's GDS into build/gds (seconds); layout-png its pictures"
 	@echo "make model         the real-number model's binary (about 15 seconds)"
 	@echo "make flow          the logic through the stock OpenROAD flow (about 5 minutes)"
 	@echo "make budget        the error budget, doc/budget.md (about 6 minutes on 5 cores)"
-	@echo "make datasheet RUN=\"...\"   doc/datasheet.md from the last whole signoff run (seconds)"
+	@echo "make datasheet RUN=\"...\" XTALK_RUN=\"...\"   doc/datasheet.md from the last whole signoff"
+	@echo "                   run and the last make crosstalk (seconds)"
 	@echo "make hd-cells      netlist/hd_cells.spice, the logic's kit cells with junction estimates (seconds)"
 
 # Python packages the scripts and tests import (the EDA tools come with the machine)
@@ -90,6 +92,10 @@ sim-bench:
 sine-long: layout model
 	signoff sim benches/long.toml sine_long --corner tt --samples 0
 
+# the I/Q pair's crosstalk at tt, a tone on I and a DC input on Q (outside CI)
+crosstalk: layout model
+	signoff sim benches/long.toml crosstalk --corner tt --samples 0
+
 # design benches with no row (ron, phases, ota2_dc), at every corner
 design:
 	@set -e; for b in ron phases ota2_dc; do \
@@ -105,10 +111,10 @@ budget:
 hd-cells:
 	$(PYTHON) sdm/hd_cells.py
 
-# the datasheet and its plots (generated files) from the last whole signoff run in build/signoff:
-# make datasheet RUN="the CI run of commit abc1234"
+# the datasheet and its plots (generated files) from the last whole signoff run in build/signoff and
+# the last make crosstalk: make datasheet RUN="the CI run of commit abc1234" XTALK_RUN="..."
 datasheet:
-	$(PYTHON) doc/datasheet.py --run "$(RUN)"
+	$(PYTHON) doc/datasheet.py --run "$(RUN)" --crosstalk-run "$(XTALK_RUN)"
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

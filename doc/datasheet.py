@@ -2,11 +2,13 @@
 (generated files; make datasheet RUN="...").
 
     python3 doc/datasheet.py --run "the CI run of commit abc1234" [--build build/signoff]
+        --crosstalk-run "make crosstalk on commit abc1234" [--crosstalk RUN_FOLDER]
 
 Reads signoff's spec/values.csv and spec/table.md of signoff/sdm.toml and signoff/int1.toml
 (every row at every corner, the netlist each bench used), and the model bench's own output at each
 corner (spec/model/CORNER/command.log: SNDR at each amplitude; params.txt: the parameters from its
-block runs). Runs the model once more at tt's parameters and peak amplitude for the spectrum plot.
+block runs), the dc and iq benches' output at tt and the crosstalk run's (the I/Q pair's
+section). Runs the model once more at tt's parameters and peak amplitude for the spectrum plot.
 Writes doc/datasheet.md, doc/img/model_sndr_amplitude.png and doc/img/model_spectrum_tt.png. The
 transistor sine spectrum (sdm/plot_spectrum.py) and the drawn core (layout/png.py) are the
 README's pictures. Fails when a file, a row or a corner is missing.
@@ -119,6 +121,7 @@ def fmt(v: str) -> str:
 def config_table(name: str, build: Path) -> list[str]:
     spec = build / name / "spec"
     rows = specs(ROOT / "signoff" / f"{name}.toml")
+    pending = {ln.split()[0] for ln in (ROOT / "signoff" / "pending").read_text().splitlines() if ln.strip()}
     tab = table_rows(spec)
     vals = values(spec)
     if len(tab) != len(rows):
@@ -129,7 +132,12 @@ def config_table(name: str, build: Path) -> list[str]:
         bench = row["figure"].split(".")[0]
         got = vals.get(row["name"], [])
         if not got:
-            raise SystemExit(f"{spec}/values.csv has no value of row {row['name']}")
+            if f"{name}:spec:{row['name']}" not in pending:
+                raise SystemExit(f"{spec}/values.csv has no value of row {row['name']}, "
+                                 "and signoff/pending does not list it")
+            out.append(f"| {t['about']} | {t['limit'] or 'reported'} | " + " | ".join("—" for _ in CORNERS)
+                       + " | not built yet (signoff/pending) | open |")
+            continue
         cells = []
         for c in CORNERS:
             at = [g for g in got if g["where"] == c or g["where"].startswith(c + " sample")]
@@ -156,6 +164,63 @@ def config_table(name: str, build: Path) -> list[str]:
     return out
 
 
+def printed(log: Path, names: list[str]) -> dict[str, float]:
+    """The named `name = number` figures of a bench run's command.log; a missing one fails."""
+    if not log.exists():
+        raise SystemExit(f"missing {log}")
+    got = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log.read_text(), re.MULTILINE))
+    missing = [n for n in names if n not in got]
+    if missing:
+        raise SystemExit(f"{log}: no {', '.join(missing)}")
+    return {n: float(got[n]) for n in names}
+
+
+def pair_section(build: Path, run: str, crosstalk: Path, crosstalk_run: str) -> list[str]:
+    """The I/Q pair: its pins, supply current, matching (model) and crosstalk (its own run)."""
+    dc = printed(build / "sdm" / "spec" / "dc" / "tt" / "command.log", ["idd_ua", "idd_iq_ua"])
+    iq = printed(build / "sdm" / "spec" / "iq" / "tt" / "command.log",
+                 ["gain_err_db", "phase_err_deg", "irr_db"])
+    xt = printed(crosstalk / "command.log",
+                 ["line_i_dbfs", "line_q_dbfs", "floor_q_dbfs", "crosstalk_db", "mean_q", "sndr_i_db"])
+    resolved = xt["line_q_dbfs"] > xt["floor_q_dbfs"] + 6
+    xt_text = (f"{xt['crosstalk_db']:.1f} dBc" if resolved else
+               f"not resolved: the tone's bins in Q read {xt['line_q_dbfs']:.1f} dBFS against Q's own "
+               f"floor of {xt['floor_q_dbfs']:.1f} dBFS in three bins, so the line lies below "
+               f"{xt['floor_q_dbfs'] - xt['line_i_dbfs'] + 6:.0f} dBc")
+    src = source(build / "sdm" / "spec", "dc")
+    return [
+        "## The I/Q pair (netlist/sdm_iq.spice)", "",
+        "Two whole channels, each with its own phase generator, bias, DACs and dout register. Only "
+        "the supply, clock, reset, references and vcm are shared, each over an estimated 200 um "
+        "wire (the kit's met3 resistance and 0.1 fF/um).", "",
+        "| pin | direction | function |", "|---|---|---|",
+        "| vdd, vss | supply | 1.7 to 1.9 V, shared |",
+        "| clk | in | 6.4 MHz, shared; each channel's generator is clocked through its own cells |",
+        "| rst_n | in | active-low reset, shared |",
+        "| vrefp, vrefn, vcm | in | references and common mode, shared |",
+        "| ibias_i, ibias_q | in | 10 uA into each pin |",
+        "| xip, xin / xqp, xqn | in | each channel's analog input, as xp, xn |",
+        "| dout_i, dout_q | out | each channel's registered bitstream |",
+        "| y_i, y_q | out | each channel's comparator decision (for benches) |", "",
+        "| figure | value | source |", "|---|---|---|",
+        f"| supply current of the pair at tt, I at +0.5 FS and Q at -0.5 FS, both IBIAS included | "
+        f"{dc['idd_iq_ua']:.1f} uA (one channel at +0.25 FS: {dc['idd_ua']:.1f} uA) | dc bench at tt, {src} |",
+        f"| I/Q gain error at 32.3 kHz, largest of five pairs of gres mismatch draws | "
+        f"{iq['gain_err_db']:.4f} dB | model (iq bench at tt) |",
+        f"| I/Q phase error at 32.3 kHz, largest of the five | {iq['phase_err_deg']:.3f} deg | model (iq bench at tt) |",
+        f"| image rejection, least of the five | {iq['irr_db']:.1f} dB | model (iq bench at tt) |",
+        f"| crosstalk: a -3.5 dBFS tone at 31.25 kHz on I, +0.1 FS DC on Q, the tone's line in Q "
+        f"against I's, 1024 decisions | {xt_text} | {crosstalk_run} (make crosstalk), the pair on "
+        f"transistors at tt, {src} |", "",
+        "The matching figures bound the mismatch rather than resolve it: the model's noise in the "
+        "tone's bin limits the estimate to about 80 dB of image rejection at 65536 samples, and a "
+        "reading below that moves by a few dB with the noise seeds. Each channel takes the block "
+        "runs' figures at tt with its own fixed-seed mismatch draw of gres. The transfer is the same "
+        "in both channels and slightly compressive at DC (the ideal loop's long-run mean at +0.5 FS "
+        "is 0.4884). The supply current, matching and dc rows come from " + run + "; the crosstalk "
+        "from " + crosstalk_run + ".", ""]
+
+
 def model_curves(build: Path) -> dict[str, tuple[list[float], list[float]]]:
     curves = {}
     for c in CORNERS:
@@ -174,6 +239,9 @@ def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--run", required=True, help="the run that made the figures, e.g. 'the CI run of commit abc1234'")
     ap.add_argument("--build", default=str(ROOT / "build" / "signoff"))
+    ap.add_argument("--crosstalk", default=str(ROOT / "build" / "signoff" / "long.sim.crosstalk" / "spec"
+                                               / "crosstalk" / "tt"), help="the crosstalk run's folder")
+    ap.add_argument("--crosstalk-run", required=True, help="the run that made the crosstalk figure")
     a = ap.parse_args()
     build = Path(a.build)
     img = ROOT / "doc" / "img"
@@ -240,6 +308,7 @@ def main() -> int:
           "signed off.", "",
           "### signoff/sdm.toml", ""] + config_table("sdm", build) + [
           "", "### signoff/int1.toml (the drawn leaves alone)", ""] + config_table("int1", build) + [
+          ""] + pair_section(build, a.run, Path(a.crosstalk), a.crosstalk_run) + [
           "", "## Model parameters at tt", "",
           f"From the model bench's block runs at tt (`{ptt.relative_to(build)}`); noise figures are "
           "estimates.", "", "| parameter | value | source |", "|---|---|---|"]

@@ -2,7 +2,7 @@
 
 Runs the block decks below through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (so the drawn int1 leaves
 are extracted here as in every row's bench), each a single-thread ngspice run in its own folder
-under DIR/blocks/, at most JOBS at once at a lower scheduling priority, and maps their figures onto sdm_model's parameters:
+under DIR/blocks/, one after another (JOBS) at a lower scheduling priority, and maps their figures onto sdm_model's parameters:
 
     b1 gr c1 b2 eps1 eps2   gres          the loop coefficients and leaks, as realised
     a1_db a1_min_db         ota1_dc       OTA1 gain at mid swing and least over +/-0.5 V
@@ -39,7 +39,7 @@ from sdm.spectrum import RecordError  # noqa: E402
 
 DECKS = ("gres", "ota1_settle", "ota2_settle", "ota1_dc", "ota2_dc", "comp", "ota1_noise",
          "ota2_noise", "capunit")
-JOBS = 4
+JOBS = 1             # a command bench counts as one core: its runs go one after another
 NICE = 5             # below the sine record, the longest single run of a sign-off
 COMP_SEED = 1        # the comparator's mismatch draw in the model bench: comp_offset's sample 1
 # capacitor instance -> (netlist, parameter): the p side's instance carries the unit count m
@@ -48,28 +48,22 @@ UNITS = {"xcs1_p": ("int1_caps", "cs1"), "xcg_p": ("int1_caps", "cg"), "xcint_p"
 UNITS2 = {"xcint_p": ("int2_caps", "cint2")}
 
 
-def run_blocks(top: Path, names=DECKS, jobs: int = JOBS, seeds: dict | None = None) -> dict[str, dict[str, float]]:
-    """Run the named block decks under top/blocks/NAME/ (a deck named in seeds with that seed's
-    mismatch draw); return each run's printed figures."""
+def write_blocks(top: Path, names=DECKS, seeds: dict | None = None) -> list[tuple[str, Path]]:
+    """Write the named block decks under top/blocks/NAME/ (a deck named in seeds with that seed's
+    mismatch draw); returns (name, deck) for each, for decks.run_all."""
     seeds = seeds or {}
-    todo = []
+    out = []
     for n in names:
         run = top / "blocks" / n
         header = decks.mismatch_header(run, seeds[n]) if n in seeds else None
-        todo.append((n, decks.write(ROOT / "benches" / f"{n}.sp", run, header=header)))
-    running, out, failed = [], {}, []
-    while todo or running:
-        while todo and len(running) < jobs:
-            n, deck = todo.pop(0)
-            running.append((n, deck, decks.start(deck, nice=NICE)))
-        n, deck, p = running.pop(0)
-        try:
-            out[n] = decks.figures(decks.finish(p, deck))
-        except RecordError as e:
-            failed.append(str(e))
-    if failed:
-        raise RecordError("; ".join(failed))
+        out.append((n, decks.write(ROOT / "benches" / f"{n}.sp", run, header=header)))
     return out
+
+
+def run_blocks(top: Path, names=DECKS, jobs: int = JOBS, seeds: dict | None = None) -> dict[str, dict[str, float]]:
+    """Run the named block decks under top/blocks/NAME/; return each run's printed figures."""
+    logs = decks.run_all(write_blocks(top, names, seeds), jobs, nice=NICE)
+    return {n: decks.figures(text) for n, text in logs.items()}
 
 
 def unit_counts() -> dict[str, int]:
@@ -114,14 +108,19 @@ def parameters(figs: dict[str, dict[str, float]], temp_c: float,
     return p
 
 
-def block_parameters(top: Path, comp_seed: int | None = None) -> Path:
-    """Run the block decks in top and write top/params.txt; returns its path. With comp_seed, the
-    comparator deck runs with that mismatch draw at this corner."""
-    figs = run_blocks(top, seeds={"comp": comp_seed} if comp_seed is not None else None)
+def params_file(top: Path, figs: dict[str, dict[str, float]], comp_seed: int | None = None) -> Path:
+    """Write top/params.txt from the block runs' figures; returns its path."""
     params = parameters(figs, float(os.environ["SIGNOFF_TEMP"]), comp_seed)
     return write_params(top / "params.txt", params,
                         title=f"sdm_model parameters at {os.environ.get('SIGNOFF_CORNER', '?')}, "
                               "from block runs (sdm/blockruns.py)")
+
+
+def block_parameters(top: Path, comp_seed: int | None = None, jobs: int = JOBS) -> Path:
+    """Run the block decks in top and write top/params.txt; returns its path. With comp_seed, the
+    comparator deck runs with that mismatch draw at this corner."""
+    figs = run_blocks(top, jobs=jobs, seeds={"comp": comp_seed} if comp_seed is not None else None)
+    return params_file(top, figs, comp_seed)
 
 
 if __name__ == "__main__":

@@ -118,6 +118,28 @@ def finish(p: subprocess.Popen, deck: Path) -> str:
     return text
 
 
+def run_all(tasks: list[tuple[str, Path]], jobs: int = 1, nice: int = 0) -> dict[str, str]:
+    """Run written decks, each (name, deck), at most jobs at once in the order given (a command
+    bench counts as one core, so it runs one at a time); return each run's log. Every run is
+    waited for; any that failed raises, naming them all."""
+    names = [name for name, _ in tasks]
+    if len(set(names)) != len(names):
+        raise RecordError(f"runs with the same name would share one log: {names}")
+    todo, running, logs, failed = list(tasks), [], {}, []
+    while todo or running:
+        while todo and len(running) < jobs:
+            name, deck = todo.pop(0)
+            running.append((name, deck, start(deck, nice=nice)))
+        name, deck, p = running.pop(0)
+        try:
+            logs[name] = finish(p, deck)
+        except RecordError as e:
+            failed.append(str(e))
+    if failed:
+        raise RecordError("; ".join(failed))
+    return logs
+
+
 def figures(text: str) -> dict[str, float]:
     """The `name = number` lines of a run's log."""
     return {k: float(v) for k, v in FIGURE.findall(text)}

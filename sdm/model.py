@@ -49,7 +49,7 @@ TONE = 331                                   # 32.3 kHz: 3rd and 5th harmonics i
 AMPS = np.arange(-8.0, -0.5, 0.5)            # -8 ... -1 dBFS, 15 amplitudes (as budget/budget.py)
 PHASES = 8
 DC_COUNT = 256
-JOBS = 3                                     # model runs at once
+JOBS = 1                                     # model runs at once (a command bench is one core)
 
 # every name is required (model/sdm_model.sv has the same list)
 NAMES = ("b1", "gr", "c1", "b2", "eps1", "eps2",

@@ -3,8 +3,9 @@
 reset state (review F11).
 
 It writes the deck benches/sine.sp (its includes inlined) headed by $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST into $SIGNOFF_DIR/tran/ and runs it, and meanwhile the model's block decks at
-this corner (sdm/blockruns.py, nominal comparator: the transistor record has no mismatch either).
+$SIGNOFF_NETLIST into $SIGNOFF_DIR/tran/ and runs it, then the model's block decks at this corner
+(sdm/blockruns.py, nominal comparator: the transistor record has no mismatch either), one run at a
+time: signoff counts a command bench as one core, and the record starts first.
 The record is COUNT decisions after SKIP settling ones; the tone sits at bin COUNT/1024 * 5, so
 31.25 kHz whatever the length. Prints:
     t_release_ns, mean_fs, sndr_db    the transistor record (Hann window, sdm/spectrum.py)
@@ -29,7 +30,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sdm import decks  # noqa: E402
-from sdm.blockruns import block_parameters  # noqa: E402
+from sdm.blockruns import params_file, write_blocks  # noqa: E402
 from sdm.model import ModelError, read_params, run, write_params  # noqa: E402
 from sdm.record import TCLK, decisions, states  # noqa: E402
 from sdm.spectrum import RecordError, sndr_db  # noqa: E402
@@ -43,24 +44,32 @@ AMP = 10 ** (-3.5 / 20)          # units of FS (1.0 V differential), as benches/
 TAIL = 2                         # clocks simulated after the last decision is read
 
 
-def write_deck(top: Path, count: int) -> tuple[Path, float]:
-    """The sine deck for a record of count decisions, in top/tran/, and the clocks it simulates."""
-    deck = decks.write(ROOT / "benches" / "sine.sp", top / "tran")
+def write_deck(top: Path, count: int, template: str = "sine.sp") -> tuple[Path, float]:
+    """A sine deck (benches/sine.sp, or the crosstalk deck) for a record of count decisions, in
+    top/tran/, and the clocks it simulates."""
+    deck = decks.write(ROOT / "benches" / template, top / "tran")
     text = deck.read_text()
     m = re.search(r"^\.param trst = \{([\d.]+)\*tclk\}", text, re.MULTILINE)
     stop = re.compile(r"^tran 10n \S+ 0$", re.MULTILINE)
     if not m or len(stop.findall(text)) != 1:
-        raise RecordError("benches/sine.sp: no '.param trst = {N*tclk}' or not one 'tran 10n STOP 0' line")
+        raise RecordError(f"benches/{template}: no '.param trst = {{N*tclk}}' or not one 'tran 10n STOP 0' line")
     clocks = float(m.group(1)) + 1 + SKIP + count + TAIL
     deck.write_text(stop.sub(f"tran 10n {clocks * TCLK * 1e6:.6f}u 0", text))
     return deck, clocks
 
 
+def record_length(argv: list[str]) -> int:
+    """The record's length from the command line (1024 if none), a multiple of 1024; SystemExit(2)
+    with the usage otherwise."""
+    count = int(argv[1]) if len(argv) > 1 and argv[1].isdigit() else (1024 if len(argv) == 1 else 0)
+    if count <= 0 or count % 1024:
+        print(f"usage: python3 {argv[0]} [COUNT], COUNT a multiple of 1024", file=sys.stderr)
+        raise SystemExit(2)
+    return count
+
+
 def main() -> int:
-    count = int(sys.argv[1]) if len(sys.argv) > 1 else 1024
-    if count % 1024:
-        print("usage: python3 sdm/sinebench.py [COUNT], COUNT a multiple of 1024", file=sys.stderr)
-        return 2
+    count = record_length(sys.argv)
     tone_bin = 5 * count // 1024
     top = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -69,21 +78,12 @@ def main() -> int:
     except RecordError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
-    proc = decks.start(deck)
-    log = ""
     try:
-        params = block_parameters(top)
+        logs = decks.run_all([("tran", deck)] + write_blocks(top))
+        params = params_file(top, {n: decks.figures(logs[n]) for n in logs if n != "tran"})
+        log = logs["tran"]
     except (RecordError, ModelError) as e:
-        params = e
-    failed = []
-    try:
-        log = decks.finish(proc, deck)
-    except RecordError as e:
-        failed.append(str(e))
-    if isinstance(params, Exception):
-        failed.append(f"block runs for the model: {params}")
-    if failed:
-        print("error: " + "; ".join(failed), file=sys.stderr)
+        print(f"error: {e}", file=sys.stderr)
         return 1
     try:
         n = SKIP + count

@@ -11,7 +11,8 @@ bins 0-1 at the mean of bins 2-3, the tone's three at the mean of bins tone - 2 
 Nothing in band is left out (review F1: leaving bins 0-7 out at bin 5 of 1024 read 0.4 dB high
 on the ideal loop).
 
-mean_fs(bits) returns the bitstream mean in units of full scale (+1 = +FS).
+mean_fs(bits) returns the bitstream mean in units of full scale (+1 = +FS). line_power(...) returns
+the power of one line at a bin and the in-band noise floor beside it (crosstalk between channels).
 
 Both refuse a record that can't be judged: empty, too short for the band or tone, containing
 values other than the two levels, or (for SNDR) one whose tone is not the largest in-band line,
@@ -98,6 +99,26 @@ def sndr_db(record, fs: float, band: float, tone_bin: int,
     """In-band SNDR in dB of a Hann-windowed record with a tone at tone_bin (see inband_powers)."""
     signal, noise = inband_powers(record, fs, band, tone_bin, expect_len, reference)
     return float(10 * np.log10(signal / noise))
+
+
+def line_power(record, fs: float, band: float, tone_bin: int,
+               expect_len: int | None = None) -> tuple[float, float]:
+    """Power (FS^2) of the line at tone_bin (its three Hann bins) in a record that need not hold
+    the tone at all, and the power that three in-band bins hold from noise alone (three times the
+    median in-band bin, the window's DC lobe and the tone's bins left out): the line is resolved
+    only where it stands clear of that floor."""
+    b = as_bits(record)
+    n = b.size
+    if expect_len is not None and n != expect_len:
+        raise RecordError(f"record has {n} decisions, {expect_len} expected (truncated?)")
+    band_bin = int(np.floor(band / fs * n))
+    lo, hi = tone_bin - SIGNAL_HALF_WIDTH, tone_bin + SIGNAL_HALF_WIDTH
+    if lo < DC_BINS or hi >= band_bin:
+        raise RecordError(f"tone bin {tone_bin} lies outside the band's usable bins of a {n}-decision record")
+    w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)
+    spec = np.abs(np.fft.rfft((b - b.mean()) * w)) ** 2 * 16.0 / (3.0 * n * n)
+    rest = np.delete(spec[DC_BINS:band_bin + 1], np.arange(lo, hi + 1) - DC_BINS)
+    return float(spec[lo:hi + 1].sum()), float(3 * np.median(rest))
 
 
 def mean_error_pct(record, x_fs: float, expect_len: int | None = None) -> float:

@@ -66,3 +66,34 @@ def test_accounting_without_a_count_fails(cut):
     text = "\n".join(ln for ln in LOG.splitlines() if not ln.startswith(cut))
     with pytest.raises(RecordError):
         decks.accounting(text)
+
+
+def test_run_all_runs_one_at_a_time_in_order_and_names_every_failure(tmp_path, monkeypatch):
+    running, seen, most = set(), [], [0]
+
+    class Run:
+        def __init__(self, deck):
+            running.add(deck.name)
+            seen.append(deck.name)
+            most[0] = max(most[0], len(running))
+
+    def finish(p, deck):
+        running.discard(deck.name)
+        if deck.name.startswith("bad"):
+            raise RecordError(f"{deck.name} failed")
+        return f"log of {deck.name}"
+
+    monkeypatch.setattr(decks, "start", lambda deck, nice=0: Run(deck))
+    monkeypatch.setattr(decks, "finish", finish)
+    tasks = [(n, tmp_path / n) for n in ("a", "bad1", "b", "bad2")]
+    with pytest.raises(RecordError, match="bad1 failed; bad2 failed"):
+        decks.run_all(tasks)
+    assert seen == ["a", "bad1", "b", "bad2"] and most[0] == 1
+    most[0] = 0
+    assert decks.run_all(tasks[::2], jobs=2) == {"a": "log of a", "b": "log of b"}
+    assert most[0] == 2
+
+
+def test_run_all_refuses_two_runs_of_one_name(tmp_path):
+    with pytest.raises(RecordError, match="same name"):
+        decks.run_all([("gres", tmp_path / "a.sp"), ("gres", tmp_path / "b.sp")])

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sdm.spectrum import RecordError, mean_error_pct, mean_fs, read_record, sndr_db
+from sdm.spectrum import RecordError, line_power, mean_error_pct, mean_fs, read_record, sndr_db
 
 CASES = Path(__file__).resolve().parent / "cases"
 FS = 6.4e6
@@ -123,3 +123,33 @@ def test_tone_plus_white_noise_long_record():
     assert s == pytest.approx(expected_sndr_db(amp, n, 2048), abs=0.3)
     with pytest.raises(RecordError, match="reversed"):
         sndr_db(-rec, FS, 200e3, k, reference=x)
+
+
+def test_line_power_of_a_square_wave():
+    # fundamental (4/pi)^2 / 2, third harmonic a ninth of it, nothing between
+    sq = square()
+    assert line_power(sq, 4096.0, 100.0, 16)[0] == pytest.approx(8 / np.pi ** 2, rel=1e-3)
+    assert line_power(sq, 4096.0, 100.0, 48)[0] == pytest.approx(8 / (9 * np.pi ** 2), rel=1e-3)
+    line, floor = line_power(sq, 4096.0, 100.0, 30)
+    assert line < 1e-20 and floor < 1e-20
+
+
+def test_line_power_floor_of_a_modulator_record():
+    rec = read_record(CASES / "sdm_tone.txt")
+    line, floor = line_power(rec, FS, 200e3, 41, expect_len=8192)
+    assert 0.1 < line < 0.5 and 1e-9 < floor < 1e-4
+    other, floor_other = line_power(rec, FS, 200e3, 100, expect_len=8192)
+    assert other < 100 * floor_other
+
+
+@pytest.mark.parametrize("tone_bin", [1, 255, 300])
+def test_line_power_outside_the_band_fails(tone_bin):
+    with pytest.raises(RecordError):
+        line_power(read_record(CASES / "sdm_tone.txt"), FS, 200e3, tone_bin)
+
+
+def test_line_power_refuses_a_truncated_or_empty_record():
+    with pytest.raises(RecordError):
+        line_power(read_record(CASES / "sdm_tone.txt")[:-5], FS, 200e3, 41, expect_len=8192)
+    with pytest.raises(RecordError):
+        line_power([], FS, 200e3, 41)
