@@ -19,8 +19,8 @@ all: check
 
 help:
 	@echo "make setup         Python packages the scripts and tests import (under a minute)"
-	@echo "make demo          the modulator converting on transistors at tt: three DC inputs, 128"
-	@echo "                   decisions each, beside the model (about 8 minutes on 4 free cores)"
+	@echo "make demo          the I/Q pair and one channel converting on transistors at tt: three DC"
+	@echo "                   inputs, 128 decisions each, beside the model (about 10 minutes, 3 cores)"
 	@echo "make check         the README's test command: unit tests, pending list, layout, model and"
 	@echo "                   signoff run on every configuration in signoff/ (see README for its time)"
 	@echo "make test          unit tests of the scripts, the model and the logic (about 1 minute)"
@@ -70,12 +70,13 @@ signoff: layout model
 pending:
 	@echo "== signoff/pending (unmet rows, parts not built yet)"; cat signoff/pending
 
-# the main job: the whole modulator on transistors at the typical corner, converting three DC
-# inputs beside the real-number model (benches/demo.toml)
+# the main job: the I/Q pair and one channel on transistors at the typical corner, converting three
+# DC inputs beside the real-number model (benches/demo.toml)
 demo: layout model
-	@echo "== demo: the whole modulator on transistors at tt (drawn int1 leaves extracted), DC inputs"
-	@echo "   -0.5, +0.25 and +0.5 FS, 128 decisions each, three parallel ngspice runs, and the model"
-	@echo "   on the same inputs with its parameters from this corner's block decks"
+	@echo "== demo: the modulator on transistors at tt (drawn int1 leaves extracted), 128 decisions of"
+	@echo "   DC inputs: the I/Q pair with I at +0.5 FS and Q at -0.5 FS, one channel at +0.25 FS, and"
+	@echo "   the model on the same inputs with its parameters from this corner's block decks (three"
+	@echo "   ngspice runs at once)"
 	signoff sim benches/demo.toml demo --corner tt --samples 0
 
 # one bench at one corner while designing: make sim BENCH=gres CORNER=ss_cold

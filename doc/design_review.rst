@@ -2,8 +2,8 @@ Design review
 =============
 
 The project's one review document: the review table (the design review of the plan, findings R1
-to R10, the design review of the first cut, F1 to F4, and of the drawn core, the model and the
-logic, F5 to F11), each finding with the test or run in
+to R10, the design review of the first cut, F1 to F4, of the drawn core, the model and the
+logic, F5 to F11, and of the plan for the Q channel, P3, P5 and P6), each finding with the test or run in
 this project that answers it and its result; then the cases of the second review of the plan.
 
 Review table
@@ -83,7 +83,7 @@ figures, extracted where the first integrator is drawn.
    * - F5
      - the agreement row cannot tell a right model from a wrong one: with ε2 negated, ε2 = 0 or c1 = 0.7 the three 256-decision means are unchanged
      - the dc transients save the held v1 and v2 of every decision; ``sdm/trajectory.py`` compares them with the model's states on the same inputs from the same reset (noise estimate off), up to the first differing decision; the project row ``trajectory`` (``dc.traj_rms_pct`` ≤ 2 %) at every corner; ``tests/test_trajectory.py`` holds the model with ε2 negated and with c1 = 0.7 against the row on the dc bench's own tt records (``tests/cases/dc_records_tt.txt``)
-     - extracted int1, ``signoff sim`` of dc at tt: 0.28 to 0.59 % with the model's own parameters (first differing decision 42 to 100); on the same records ε2 negated reads 17 to 55 %, c1 = 0.7 28 to 54 %, ε2 = 0 16 to 32 %, b2 10 % low 23 to 35 %, gr doubled 6 to 24 %: both test cases fail the row as they must; CI: 1.65 % at tt, 2.68 % at ss_cold, 1.16 % at ss_hot, 2.88 % at ff_cold (commit cbc35af; bb863a0 read 0.59, 1.28, 1.76 and 2.82 %): missed at ss_cold and ff_cold, where int1 takes about 0.1 % more or less of the input than the model's b1, and listed in signoff/pending (failure notes, entry 48)
+     - extracted int1, ``signoff sim`` of dc at tt: 0.28 to 0.59 % with the model's own parameters (first differing decision 42 to 100); on the same records ε2 negated reads 17 to 55 %, c1 = 0.7 28 to 54 %, ε2 = 0 16 to 32 %, b2 10 % low 23 to 35 %, gr doubled 6 to 24 %: both test cases fail the row as they must; CI: 1.65 % at tt, 2.68 % at ss_cold, 1.16 % at ss_hot, 2.88 % at ff_cold (commit cbc35af; bb863a0 read 0.59, 1.28, 1.76 and 2.82 %): missed at ss_cold and ff_cold, where int1 took about 0.1 % more or less of the input than the model's b1 (failure notes, entry 48); with the charge tolerance of entry 50 (the I/Q pair) 0.63, 0.35, 0.28 and 1.63 % at the four corners (dc at each corner, working tree; the README gives the CI run's figures): met, and no longer in signoff/pending
    * - F6
      - the Icarus reset test cannot fail on a missing reset
      - ``logic/tb/logic_reset_tb.sv``: clock held low from time 0 with rst_n low, checkpoints before any edge, values checked (rst = 1, rstb = 0, dout = 0 under reset; phases and pc as the zero-delay models give them; dout = y after release); the planted logic fault ``logic_no_reset`` (both flops without their asynchronous reset) in signoff/sdm.toml, failing ``spec:logic_reset``
@@ -108,6 +108,18 @@ figures, extracted where the first integrator is drawn.
      - the transistor loop may be worse than the model that carries the SNDR rows
      - the sine bench prints the model's SNDR on the record's own input; ``make sine-long`` (4096 decisions at tt) against the model; the mechanism found: the comparator decided on p1's rise inside a kick of v2 that repeated the previous decision (failure notes, entry 43), mended by the comparator clock pc in the non-overlap gap; the project row ``decision_sign`` at every corner
      - CI of cbc35af: the sine record at tt 45.34 dB, the model on the same input 43.27 dB (the same 115 decisions first); ``make sine-long`` on the circuit of bb863a0: 46.37 dB against the model's 44.11 dB, no decision against the held v2; ``decision_sign`` 0 at every corner (2 at ff_cold in the CI of bb863a0: dout's flop lost the decision across one long time step, mended by the logic's junction estimate, failure notes, entry 47)
+   * - P3
+     - the run-time budget was broken and the pair's bench uncosted
+     - the dc bench's ±0.5 FS records are one transient of the pair from one reset (``benches/dc_iq.sp``, I at +0.5 FS, Q at −0.5 FS), its +0.25 FS record the single channel's; every command bench (dc, sine, model, iq) runs its simulations one after another (``sdm/decks.py`` run_all, ``tests/test_decks.py``); dc prints ngspice's counts a clock for the single channel and for the pair; the README gives CI's minutes and the run folders' times
+     - schematic with int1 extracted, dc at tt: the pair 746 iterations, 138 time points and 2.29 s of CPU a clock, one channel 711, 134 and 0.86 s: the pair costs 2.7 channels a clock, not two (failure notes, entry 51); with the charge tolerance of entry 50 the pair 4.30 s a clock at ff_cold and the sine record 1.67 s at tt, so the dc bench ends after the sine record at every corner; CI's figures are in the README and the miss in signoff/pending (``runtime-budget``)
+   * - P5
+     - the pair's Φ1 skew figure could not fail
+     - dropped, no row: both generators take clk through their own wire (the kit's met3, 9 Ω and 20 fF each) from one pin; the model's matching takes no skew; the design notes give the 0.5 ns that would bring the image rejection to 70 dB
+     - no figure; the design notes say that skew is not modelled
+   * - P6
+     - "each channel's DC gain is exactly 1/FS" was false
+     - reworded in the design notes and the datasheet: the transfer is the same in both channels and slightly compressive at DC; the dc bench reads both channels of the pair from one run
+     - schematic with int1 extracted, dc at tt and ff_cold (working tree): I at +0.5 FS reads 0.48438 and Q at −0.5 FS −0.48438 (after entry 50's fix), 1.56 % FS each, the same as the single channel's records and the model's
 
 Second review of the plan
 -------------------------

@@ -35,10 +35,17 @@ aim and one crossing).
 
 The comparator decides in the non-overlap gap before Φ1 (pc rises 0.54 to 0.80 ns after Φ2d ends),
 on a v2 that is held and settled. One block a file in `netlist/` (bias, ota1, int1_caps, ota2,
-int2_caps, dac, comp, logic; the wrappers int1, int2 and the top sdm only connect them); the drawn
-core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
+int2_caps, dac, comp, logic; the wrappers int1, int2, the top sdm and the pair sdm_iq only
+connect them); the drawn core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
 product's measurement scripts are in `sdm/`; the error budget is `budget/budget.py`; the
 real-number model is in `model/`, the logic's RTL and benches in `logic/`, its flow in `flow/`.
+
+The I/Q pair (`netlist/sdm_iq.spice`) places two whole channels; only the supply, clock, reset,
+references and vcm are shared, each over an estimated 200 µm wire:
+
+    xip,xin ──►[ sdm (I): its own bias, logic, DACs ]── dout_i, y_i
+    xqp,xqn ──►[ sdm (Q): its own bias, logic, DACs ]── dout_q, y_q
+    clk, rst_n, vrefp, vrefn, vcm, vdd, vss shared; ibias_i and ibias_q, 10 µA each
 
 ## Results
 

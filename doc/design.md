@@ -1,7 +1,7 @@
 # Design notes
 
 These notes describe how bafresonator_sdm is built: the drawn first integrator, the real-number
-model and the logic with its flow. The circuit itself is in `netlist/` (one block a file, the
+model, the logic with its flow and the I/Q pair. The circuit itself is in `netlist/` (one block a file, the
 reasons for each size beside the devices); the results are in the README and the datasheet.
 
 ## The drawn core (first integrator)
@@ -72,8 +72,8 @@ each capacitor's unit count in the netlists). It writes them to `params.txt` bes
 and runs the model at 65536 samples, −8 … −1 dBFS in 0.5 dB steps, tone at bin 331 (32.3 kHz:
 3rd and 5th harmonics in band), each amplitude averaged over 8 tone phases, and prints
 `sndr_peak_db`. No parameter is typed in; a missing figure fails the bench. The dc and sine
-benches run the same block decks (the comparator nominal, as their transistor records are) beside
-their transients, and the model on the same inputs from the same reset state: the dc bench's
+benches run the same block decks (the comparator nominal, as their transistor records are) after
+their transients, one run at a time, and the model on the same inputs from the same reset state: the dc bench's
 `agree_pct`, its state-by-state `traj_rms_pct` and the sine bench's `model_sndr_db` (the
 verification notes describe them). OTA2's least gain, taken over ±0.8 V, is applied from 0.5 V of swing
 on (pessimistic). `make model` builds the model with Verilator; `tests/test_model.py` checks that
@@ -117,3 +117,41 @@ side, 0.29 µm long; this errs high where two devices share a diffusion, until t
 extracted layout replaces it. The same cells serve the flow's gap simulation. The bench's own
 clock buffer stays the kit's cell as it is.
 
+
+## The I/Q pair
+
+`netlist/sdm_iq.spice` places two whole channels, I and Q. Each keeps its own phase generator,
+bias, DACs and dout register; only vdd, vss, clk, rst_n, vrefp, vrefn and vcm are shared. The Q
+channel is therefore the verified I channel, with no second logic netlist or generator to check.
+A shared generator and bias would save about 12 µA of 252 µA and cost a second generator design,
+flow run and gap check.
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.9 V, shared |
+| clk | in | 6.4 MHz, shared; each channel's generator is clocked through its own cells |
+| rst_n | in | active-low reset, shared |
+| vrefp, vrefn, vcm | in | references and common mode, shared |
+| ibias_i, ibias_q | in | 10 µA into each pin |
+| xip, xin / xqp, xqn | in | each channel's analog input |
+| dout_i, dout_q | out | each channel's registered bitstream |
+| y_i, y_q | out | each channel's comparator decision (for benches) |
+
+The shared nets run about 200 µm from the pin to each channel. The schematic gives them the
+kit's met3 resistance (1 µm wide for clk, 5 µm for the references and vcm) and an estimated
+capacitance of 0.1 fF/µm. Both channels' DACs draw charge that depends on their decisions from
+vrefp and vrefn at each Φ2, and both load vcm and the supply, so these wires and the bench's
+25 Ω a reference rail are where one channel can reach the other.
+
+Input and DAC share Cs1, so both channels realise the same transfer from the same ratios. That
+transfer is slightly compressive at DC (the resonator leaks the mean of v2 into int1, so the
+ideal loop's long-run mean at +0.5 FS is 0.4884), and it is the same in both channels. The I/Q
+gain and phase error and the image rejection come from the model (bench `iq`, `sdm/iqbench.py`).
+Each channel takes the block decks' figures at tt with its own fixed-seed mismatch draw of gres,
+draws 1 to 10 paired as (1, 2) to (9, 10), and both channels convert the same −3.5 dBFS tone at
+bin 331 of 65536 with their own thermal noise estimate. The tone's complex amplitude in each
+channel is the single DFT bin of the coherent record. At 65536 samples the noise in that bin
+limits the estimate to about 80 dB (two channels with equal parameters read 75 to 85 dB), so the
+figure bounds the mismatch rather than resolving it. The clock skew between the channels is
+not modelled: both generators run from one clk net, and about 0.5 ns of skew would be needed to
+bring the image rejection at 200 kHz down to 70 dB.

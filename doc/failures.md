@@ -244,7 +244,8 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     fewer Newton iterations a clock (1154 against 1423 at −0.5 FS, 1179 against 1451 at +0.25 FS). The lost decision had
     also moved ff_cold's bitstream mean at −0.5 FS by one decision in 256 (0.78 % FS) towards the
     input. Runs: dc at ff_cold in that CI run; the reruns of both records in the working tree.
-48. **The model drifts from the transistors at ff_cold and ss_cold** (review F5; open). The
+48. **The model drifts from the transistors at ff_cold and ss_cold** (review F5; closed by
+    entry 50). The
     trajectory row read 2.82 % at ff_cold in the CI run of bb863a0 against its 2 %, while tt
     read 0.59 %; with the logic's junction estimate (CI of cbc35af) it reads 2.88 % at ff_cold,
     2.68 % at ss_cold, 1.65 % at tt and 1.16 % at ss_hot, the records now following the model
@@ -257,7 +258,12 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     the input path that depends on its level. Not fixed: the row stays in signoff/pending with
     its figure; a fix is a block bench of int1's input step at ±0.5 FS beside the DAC's, and a
     parameter for it in the model. Runs: dc at every corner (CI of bb863a0 and of cbc35af) and
-    at ff_cold (working tree); the step-by-step fit in the working tree.
+    at ff_cold (working tree); the step-by-step fit in the working tree. Closed: with the
+    charge tolerance of entry 50 and nothing else changed, the row reads 0.63 % at tt, 0.35 %
+    at ss_cold, 0.28 % at ss_hot and 1.63 % at ff_cold, and the records at ss_cold and ss_hot
+    follow the model for all 256 decisions of each input (dc at each corner, working tree of
+    the I/Q pair). The int1 error was the integration's, not the circuit's, and the model
+    needs no new parameter.
 49. **The non-overlap passed 4 ns at a crossing** (review F9; open). After the logic's cells
     got their junction estimate (entry 47), `make crossings` on commit cbc35af read 4.013 ns
     from p1d's fall to p2's rise at sf, −40 C, 1.7 V against the plan's 1.5 to 4 ns (3.609 ns
@@ -272,3 +278,34 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     holds (72.69 ns against 72 ns). The case is in signoff/pending as `crossing:sf_cold_lv`
     until the logic is drawn and extracted. Runs: make crossings, doc/crossings.md; phases at
     the four corners and the two crossings, and the flow bench, with each variant.
+
+## The I/Q pair
+
+50. **dout lost a decision in the pair at tt** (review F5's row `decision_sign`). The first run
+    of the pair (bench dc at tt, the working tree before this fix) counted one dout of the
+    opposite sign to the held v2: Q at −0.5 FS, decision 204, v2 = −280 mV. The loop equations'
+    one-step residual shows that both DACs took −1, and a rerun of the window with y_q saved
+    shows the comparator deciding −1 in the gap and y steady at 0 V when g2 rose. dout's flop
+    missed it: ngspice crossed g2's rise in two steps of 389 and 387 ps, and the slave kept its
+    old state. The lost decision moved Q's mean by 1/256 (err_neg 2.34 % against 1.56 %) and the
+    agreement row to 0.78 % FS. Reruns up to decision 206 record it right at reltol = 1e-4
+    (2.5 times the CPU) and at chgtol = 1e-15 (1.8 times); both keep all 206 decisions of I and
+    Q's first 186.
+    Cause: ngspice's default charge tolerance, 1e-14 C, lies above the charge of the flop's
+    storage nodes (1 to 2 fF at 1.8 V), so their truncation error never limited the step; the
+    junction estimate of entry 47 had only raised that charge. Fix: `.option chgtol=1e-15` in the
+    whole-modulator benches' shared sources (`benches/bench_sources.inc`: dc, sine, startup and
+    crosstalk). Runs: dc at tt (before), the three reruns of the window, dc at ff_cold and sine
+    at tt (after; verification notes). The comparator's own small errors (review F12) moved
+    too: decision 187 of the same record, taken −1 on a v2 of +5.5 mV at the default tolerance,
+    comes out +1 on +5.3 mV in both reruns, so some of them are the integration's.
+51. **The pair costs nearly three channels a clock** (review P3). The plan counted the pair's
+    transient at twice a channel's. At tt the pair took 746 Newton iterations and 138 time
+    points a clock against one channel's 711 and 134, but 2.29 s of CPU a clock against 0.86 s
+    (2.7 times): ngspice's device load per iteration is 2.36 ms against 0.91 ms for twice the
+    devices, most likely the larger working set leaving the caches. With the charge tolerance of
+    entry 50 both cost about 1.9 times more. A command bench runs its simulations one after
+    another, so the dc bench at a corner now costs about as much as the sine record, or more at
+    the cold corners, and ends after it. Not mended: nothing in the pair's netlist is spare, and
+    the +0.25 FS record must stay on the single channel; the run-time row in signoff/pending
+    gives the figures. Runs: dc at tt (before entry 50's fix), the window reruns, dc at ff_cold.

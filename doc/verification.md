@@ -32,8 +32,9 @@ The spec's agreement row compares bitstream means only. Three 256-decision means
 int1 and the end state and cannot tell a right model from a wrong one (review F5), so the dc
 bench also compares states:
 
-- each of its three transient records saves the differential v1 and v2 that every decision is
-  taken on (read 5 % of a clock before the p1 that holds them ends, sdm/record.py);
+- each of its three records (I and Q of the pair's run, and the single channel's) saves the
+  differential v1 and v2 that every decision is taken on (read 5 % of a clock before the p1
+  that holds them ends, sdm/record.py);
 - the model runs on the same input from the same reset state, with its thermal noise estimate
   off because the transient has none, and writes its own states (model/model_tb.sv, `+trace`);
 - sdm/trajectory.py finds the first decision where the two differ and the RMS difference of v1
@@ -46,12 +47,13 @@ On the tt records of tests/cases/dc_records_tt.txt the model with its own parame
 first differing decision is printed (`traj_cycles`) but not bound: it is 42 to 100 with the right
 model and 3 to 34 with the wrong ones at tt, too close to make a row.
 
-The row is missed at ff_cold (2.88 %) and ss_cold (2.68 %) in the CI run of cbc35af (tt 1.65 %,
-ss_hot 1.16 %), and stands in `signoff/pending`: int1 takes 0.04 to 0.25 mV a cycle more or less
-than the model's b1 x, up to about 0.1 % of the input's step, and the resonator holds that in v2
-as a 2 to 8 mV offset (failure notes, entry 48). The wrong
-models of the tests read 16 % and more at their worst input, so the miss does not blur the
-row's purpose; it is a model error of its own, open until the model has the parameter.
+The row was missed at ff_cold (2.88 %) and ss_cold (2.68 %) in the CI run of cbc35af (tt
+1.65 %, ss_hot 1.16 %), with int1 taking 0.04 to 0.25 mV a cycle more or less than the model's
+b1 x (failure notes, entry 48). At the charge tolerance that the pair needed (entry 50) and
+with nothing else changed it reads 0.63 % at tt, 0.35 % at ss_cold, 0.28 % at ss_hot and 1.63 %
+at ff_cold (dc at each corner, working tree of the I/Q pair; the README gives the CI run's
+figures), so that error was the integration's. The wrong models of the tests read 16 % and
+more at their worst input.
 
 The same records show whether the comparator decided on the v2 that the model decides on. The
 project row `decision_sign` counts decisions of the opposite sign to the held v2 by more than
@@ -167,6 +169,25 @@ the time points and saves 15 to 22 % of the time of each iteration; on the circu
 comparator clock pc it gave the same three bitstream means at tt over 256 decisions, but its
 decisions left the default run's after 106 and 144 decisions, so it fails the rule that a
 run-time change must keep the dc decisions, and it is not used either.
+
+### The charge tolerance
+
+The study above shows the flops failing as chgtol grows. The same holds at the default: ngspice's
+1e-14 C lies above the charge of the logic's storage nodes (1 to 2 fF at 1.8 V), so their
+truncation error never limits the step, and in the first run of the I/Q pair dout's flop kept
+its old value across two 389 ps steps at g2's rise (failure notes, entry 50). The
+whole-modulator benches (dc, sine, startup, crosstalk) therefore run at chgtol = 1e-15, set
+once in `benches/bench_sources.inc`. On the window of that failure (the pair at tt, 219 clocks):
+
+| setting | iterations a clock | time points a clock | CPU seconds a clock | decision 204 of Q |
+|---|---|---|---|---|
+| default (chgtol 1e-14) | 746 | 138 | 2.46 | lost by dout's flop |
+| chgtol 1e-15 (used) | 1625 | 387 | 4.52 | right |
+| reltol 1e-4 | 2075 | 491 | 6.14 | right |
+
+Both reruns keep the I channel's 206 decisions and Q's first 186, and both also take decision
+187 of Q, which the default run decided against a v2 of +5.5 mV, the other way. The block decks
+keep the default tolerance; they were not rerun at the lower one.
 
 ### The logic's share
 
