@@ -3,9 +3,10 @@
 reset state (review F11).
 
 It writes the deck benches/sine.sp (its includes inlined) headed by $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST into $SIGNOFF_DIR/tran/ and runs it, then the model's block decks at this corner
-(sdm/blockruns.py, nominal comparator: the transistor record has no mismatch either), one run at a
-time: signoff counts a command bench as one core, and the record starts first.
+$SIGNOFF_NETLIST into $SIGNOFF_DIR/tran/, and runs the model's block decks at this corner
+(sdm/blockruns.py, nominal comparator: the transistor record has no mismatch either), then the
+record, one run at a time: signoff counts a command bench as one core, and the record, the
+longest run of a sign-off, ends last.
 The record is COUNT decisions after SKIP settling ones; the tone sits at bin COUNT/1024 * 5, so
 31.25 kHz whatever the length. Prints:
     t_release_ns, mean_fs, sndr_db    the transistor record (Hann window, sdm/spectrum.py)
@@ -79,7 +80,7 @@ def main() -> int:
         print(f"error: {e}", file=sys.stderr)
         return 1
     try:
-        logs = decks.run_all([("tran", deck)] + write_blocks(top))
+        logs = decks.run_all(write_blocks(top) + [("tran", deck)])
         params = params_file(top, {n: decks.figures(logs[n]) for n in logs if n != "tran"})
         log = logs["tran"]
     except (RecordError, ModelError) as e:
