@@ -21,6 +21,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -78,6 +79,8 @@ def source(spec: Path, bench: str) -> str:
         ("schematic: " + ", ".join(sch)) if sch else "") if part)
     if bench == "model":
         return f"model, parameters from block runs at the corner ({cells})"
+    if bench == "iq":
+        return f"model, parameters from block runs at tt with gres mismatch draws ({cells})"
     if bench == "flow":
         return f"routed logic (OpenROAD, SPEF wire loads) driving {cells}"
     return cells
@@ -136,7 +139,7 @@ def config_table(name: str, build: Path) -> list[str]:
                 raise SystemExit(f"{spec}/values.csv has no value of row {row['name']}, "
                                  "and signoff/pending does not list it")
             out.append(f"| {t['about']} | {t['limit'] or 'reported'} | " + " | ".join("—" for _ in CORNERS)
-                       + " | not built yet (signoff/pending) | open |")
+                       + f" | not built yet (signoff/pending) | {t['status']} |")
             continue
         cells = []
         for c in CORNERS:
@@ -183,6 +186,12 @@ def pair_section(build: Path, run: str, crosstalk: Path, crosstalk_run: str) -> 
     xt = printed(crosstalk / "command.log",
                  ["line_i_dbfs", "line_q_dbfs", "floor_q_dbfs", "crosstalk_db", "mean_q", "sndr_i_db"])
     resolved = xt["line_q_dbfs"] > xt["floor_q_dbfs"] + 6
+    # I beside Q against the single channel's sine record: the same input, reset and decks
+    single = np.loadtxt(build / "sdm" / "spec" / "sine" / "tt" / "records.txt", ndmin=2)[:, 0]
+    pair_i = np.loadtxt(crosstalk / "records.txt", ndmin=2)[:, 0]
+    if single.size != pair_i.size:
+        raise SystemExit(f"the sine record holds {single.size} decisions, the crosstalk record {pair_i.size}")
+    differ = int(np.sum(single != pair_i))
     xt_text = (f"{xt['crosstalk_db']:.1f} dBc" if resolved else
                f"not resolved: the tone's bins in Q read {xt['line_q_dbfs']:.1f} dBFS against Q's own "
                f"floor of {xt['floor_q_dbfs']:.1f} dBFS in three bins, so the line lies below "
@@ -210,8 +219,11 @@ def pair_section(build: Path, run: str, crosstalk: Path, crosstalk_run: str) -> 
         f"| I/Q phase error at 32.3 kHz, largest of the five | {iq['phase_err_deg']:.3f} deg | model (iq bench at tt) |",
         f"| image rejection, least of the five | {iq['irr_db']:.1f} dB | model (iq bench at tt) |",
         f"| crosstalk: a -3.5 dBFS tone at 31.25 kHz on I, +0.1 FS DC on Q, the tone's line in Q "
-        f"against I's, 1024 decisions | {xt_text} | {crosstalk_run} (make crosstalk), the pair on "
-        f"transistors at tt, {src} |", "",
+        f"against I's, 1024 decisions | {xt_text} | {crosstalk_run}, the pair on transistors at tt, "
+        f"{src} |",
+        f"| decisions of I with Q converting beside it that differ from the single channel's sine "
+        f"record on the same input | {differ} of {single.size} | the crosstalk run against the sine "
+        f"bench of {run} |", "",
         "The matching figures bound the mismatch rather than resolve it: the model's noise in the "
         "tone's bin limits the estimate to about 80 dB of image rejection at 65536 samples, and a "
         "reading below that moves by a few dB with the noise seeds. Each channel takes the block "

@@ -111,7 +111,7 @@ figures, extracted where the first integrator is drawn.
    * - P3
      - the run-time budget was broken and the pair's bench uncosted
      - the dc bench's ±0.5 FS records are one transient of the pair from one reset (``benches/dc_iq.sp``, I at +0.5 FS, Q at −0.5 FS), its +0.25 FS record the single channel's; every command bench (dc, sine, model, iq) runs its simulations one after another (``sdm/decks.py`` run_all, ``tests/test_decks.py``); dc prints ngspice's counts a clock for the single channel and for the pair; the README gives CI's minutes and the run folders' times
-     - schematic with int1 extracted, dc at tt: the pair 746 iterations, 138 time points and 2.29 s of CPU a clock, one channel 711, 134 and 0.86 s: the pair costs 2.7 channels a clock, not two (failure notes, entry 51); with the charge tolerance of entry 50 the pair 4.30 s a clock at ff_cold and the sine record 1.67 s at tt, so the dc bench ends after the sine record at every corner; CI's figures are in the README and the miss in signoff/pending (``runtime-budget``)
+     - schematic with int1 extracted, dc at tt: the pair 746 iterations, 138 time points and 2.29 s of CPU a clock, one channel 711, 134 and 0.86 s: the pair costs 2.7 channels a clock, not two (failure notes, entry 51); with the charge tolerance of entry 50, CI of 41beb92: 50.9 minutes and 273.6 CPU minutes; the sine record 1607 iterations and 383 time points a clock, ran from minute 1.5 to 46.0; the dc bench's runs (the pair 1425 to 1733 iterations a clock) ended at 39.5 to 47.1 minutes, at tt and ff_cold up to 1.1 minutes after the record (85fe9a9: 41.4 minutes, dc at ff_cold 0.7 after it): the sine record no longer ends last by itself, and the miss is in signoff/pending (``runtime-budget``)
    * - P5
      - the pair's Φ1 skew figure could not fail
      - dropped, no row: both generators take clk through their own wire (the kit's met3, 9 Ω and 20 fF each) from one pin; the model's matching takes no skew; the design notes give the 0.5 ns that would bring the image rejection to 70 dB
@@ -119,7 +119,7 @@ figures, extracted where the first integrator is drawn.
    * - P6
      - "each channel's DC gain is exactly 1/FS" was false
      - reworded in the design notes and the datasheet: the transfer is the same in both channels and slightly compressive at DC; the dc bench reads both channels of the pair from one run
-     - schematic with int1 extracted, dc at tt and ff_cold (working tree): I at +0.5 FS reads 0.48438 and Q at −0.5 FS −0.48438 (after entry 50's fix), 1.56 % FS each, the same as the single channel's records and the model's
+     - whole modulator with int1 extracted, CI of 41beb92: I at +0.5 FS reads 0.48438 and Q at −0.5 FS −0.48438 at all four corners, 1.56 % FS each, the model's means on the same inputs equal (agreement 0.00 % FS)
 
 Second review of the plan
 -------------------------

@@ -9,16 +9,18 @@ to their optimum, NTF(z) = 1 - 2z^-1 + (1+g)z^-2 (Chang and Dung, "Resonator-bas
 sigma-delta modulator for wideband applications with improved dynamic range", Electronics
 Letters, 2004, equation (4)); the second integrator is damped by Cd = Cint2/13.
 
-The whole modulator runs on transistors at every corner. Its first integrator (bias, ota1 and the
-int1_caps array) is drawn, passes DRC and LVS and is simulated from its extraction in every bench;
-int2, the comparator, the DACs and the logic are still schematics (the logic from the kit's hd
-cells with estimated junctions). A real-number model takes its parameters from block decks at
-each corner, is held against the transistors state by state, and carries the SNDR rows. The
-logic has synthesisable RTL, a self-checking bench, a reset test and a pass through the kit's
-OpenROAD flow. In the CI run below, signoff/int1.toml ends in `SIGNOFF PASS` and signoff/sdm.toml in `SIGNOFF
-OPEN`: every row of the specification is met at every corner, and of the project's own rows the
-model's trajectory row is missed at ss_cold and ff_cold (in `signoff/pending`, with CI's run-time
-aim and one crossing).
+The whole modulator runs on transistors at every corner, alone and as the I/Q pair of a
+receiver (`netlist/sdm_iq.spice`: two whole channels sharing supply, clock, reset, references
+and vcm). Its first integrator (bias, ota1 and the int1_caps array) is drawn, passes DRC and LVS
+and is simulated from its extraction in every bench; int2, the comparator, the DACs and the
+logic are still schematics (the logic from the kit's hd cells with estimated junctions). A
+real-number model takes its parameters from block decks at each corner, is held against the
+transistors state by state, carries the SNDR rows and gives the pair's I/Q matching. The logic
+has synthesisable RTL, a self-checking bench, a reset test and a pass through the kit's OpenROAD
+flow. In the CI run below, signoff/int1.toml ends in `SIGNOFF PASS` and signoff/sdm.toml in
+`SIGNOFF OPEN`: every row of the specification and every project row is met at every corner,
+and `signoff/pending` holds the decimator's five rows (not built yet), CI's run-time aim and one
+crossing.
 
 ## Block diagram
 
@@ -49,32 +51,33 @@ references and vcm are shared, each over an estimated 200 µm wire:
 
 ## Results
 
-Figures from `signoff run` in the CI run of commit cbc35af (`bash .ci/run` on a clean clone with
+Figures from `signoff run` in the CI run of commit 41beb92 (`bash .ci/run` on a clean clone with
 an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
-change documents, plots, comments, the pending list, `make help`'s times, the datasheet
-generator's table reader, and three copies of the hd-cell regexes into one helper each in
-`sdm/decks.py`, with the same decks and the same flow gap). Its last lines: `SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm
-(not signed off): 2 passed; open: spec; not applicable: ...` (exit 0). Only a
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in
-`signoff/pending`. `doc/datasheet.md` holds every row at every corner from the same run.
-Sources: **model**, the real-number model with its parameters from block decks at that corner;
-**whole modulator, int1 extracted**, a transistor bench of the whole modulator in which bias,
-ota1 and int1_caps are their extracted layout (Magic, capacitance only) and int2, the
-comparator, the DACs and the logic are schematics; **extracted**, every cell of the bench
-extracted; **schematic**; **RTL**; **routed logic**. Corners: tt 1.8 V 27 C; ss_cold 1.7 V
-−40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V −40 C.
+change documents, the datasheet generator's source column and the pending list only). Its last lines: `SIGNOFF PASS int1: 6 passed; not
+applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm (not signed off): 2 passed; open: spec;
+not applicable: ...` (exit 0). Only a `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+every failure stands in `signoff/pending`. `doc/datasheet.md` holds every row at every corner
+from the same run. Sources: **model**, the real-number model with its parameters from block
+decks at that corner; **whole modulator, int1 extracted**, a transistor bench of the whole
+modulator (one channel, or the I/Q pair where the row says so) in which bias, ota1 and int1_caps
+are their extracted layout (Magic, capacitance only) and int2, the comparator, the DACs and the
+logic are schematics; **extracted**, every cell of the bench extracted; **schematic**; **RTL**;
+**routed logic**. Corners: tt 1.8 V 27 C; ss_cold 1.7 V −40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V
+−40 C.
 
 | figure (bench) | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
 | peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 46.12 | 46.16 | 45.88 | 46.08 |
-| SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | whole modulator, int1 extracted | 45.34 (model on the same input: 43.27) | | | |
-| bitstream mean error at +0.5 FS, 256 decisions (dc) | ≤ 3 % FS | whole modulator, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
-| bitstream mean error at −0.5 FS, 256 decisions (dc) | ≤ 3 % FS | whole modulator, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
+| SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | whole modulator, int1 extracted | 46.99 (model on the same input: 43.27) | | | |
+| bitstream mean error at +0.5 FS, 256 decisions, I of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
+| bitstream mean error at −0.5 FS, 256 decisions, Q of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
 | model against transistors, largest bitstream-mean difference over three inputs (dc) | ≤ 1.5 % FS | model and whole modulator | 0.00 | 0.00 | 0.00 | 0.00 |
-| model against transistors, RMS state difference before the first differing decision (dc, project row; missed at ss_cold and ff_cold, in `signoff/pending`) | ≤ 2 % | model and whole modulator | 1.65 | 2.68 | 1.16 | 2.88 |
+| model against transistors, RMS state difference before the first differing decision (dc, project row) | ≤ 2 % | model and whole modulator | 0.63 | 0.35 | 0.28 | 1.63 |
 | decisions against the held v2 beyond 20 mV, three records (dc, project row) | 0 | whole modulator, int1 extracted | 0 | 0 | 0 | 0 |
-| supply current while converting, IBIAS included (dc) | ≤ 250 µA at tt | whole modulator, int1 extracted | 126.2 |  |  |  |
-| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | whole modulator, int1 extracted | 8.7 | 7.7 | 8.7 | 8.7 |
+| supply current while converting, IBIAS included, one channel at +0.25 FS (dc) | ≤ 250 µA at tt | whole modulator, int1 extracted | 126.0 | 121.8 | 129.6 | 126.9 |
+| supply current of the pair, both IBIAS included (dc, printed) | reported | I/Q pair, int1 extracted | 252.2 | 243.8 | 259.3 | 253.9 |
+| image rejection of the pair at 32.3 kHz, least of five pairs of gres mismatch draws (iq, project row) | ≥ 60 dB at tt | model | 67.11 (gain error 0.0042 dB, phase error 0.042°) | | | |
+| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | whole modulator, int1 extracted | 8.7 | 7.7 | 8.7 | 9.2 |
 | resonator g, signed (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012723 | 0.012736 | 0.012727 | 0.012705 |
 | g over 20 mismatch samples at tt (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012702–0.012737 | | | |
 | OTA1 phase margin in its Φ2 network (ota1_ac; int1.toml's ota1_pm_drawn) | ≥ 60° | extracted | 98.4 | 107.5 | 105.1 | 93.6 |
@@ -90,40 +93,56 @@ extracted; **schematic**; **RTL**; **routed logic**. Corners: tt 1.8 V 27 C; ss_
 | worst setup / hold slack, slow and fast Liberty, 5 % derate (flow) | ≥ 0 ns | routed logic | 2.881 / 69.418 | | | |
 | least phase gap of the routed generator at ff_cold, real loads (flow, project row) | ≥ 1.5 ns | routed logic, int1 extracted | 1.788 | | | |
 
-Open (`signoff/pending`, each with its figure and reason): the project's trajectory row at
-ss_cold and ff_cold, where the model drifts from the transistors by an int1 error of up to 0.1 %
-of the input's step that it lacks (failure notes, entry 48); CI's run time against its 30-minute aim; and the crossing sf −40 C 1.7 V, where
-one non-overlap gap reads 4.013 ns against the plan's 4 ns (entry 49).
+Open (`signoff/pending`, each with its figure and reason): the decimator's five rows, not built
+yet; CI's run time against its 30-minute aim; and the crossing sf −40 C 1.7 V, where one
+non-overlap gap reads 4.013 ns against the plan's 4 ns (failure notes, entry 49).
+
+The pair's crosstalk is a long record and runs outside CI (`make crosstalk`, the pair on
+transistors at tt with int1 extracted, on the circuit and decks of commit ea1ab49): with a
+−3.5 dBFS tone at 31.25 kHz on I and +0.1 FS on Q, the tone's bins in Q's 1024-decision
+bitstream read −139.5 dBFS against Q's own floor of −131.7 dBFS in three bins, so no line is
+resolved and any crosstalk lies below about −122 dBc. I's 1056 decisions beside Q are the single
+channel's sine record's, decision for decision. The I/Q matching comes from the model and bounds
+the mismatch rather than resolving it: its estimate bottoms out near 80 dB at 65536 samples
+(design notes).
 
 ![Spectrum of the transistor sine record at tt, with the model on the same input](doc/img/sine_tt_spectrum.png)
 
 The sine record at tt from the same CI run (whole modulator, int1 extracted; plotted by
-`sdm/plot_spectrum.py` from the run's `records.txt`, generated file): 45.34 dB, counting every
+`sdm/plot_spectrum.py` from the run's `records.txt`, generated file): 46.99 dB, counting every
 in-band bin but DC 0–1 and the tone ± 1, beside the model on the same input samples from the same
-reset state, 43.27 dB (thermal noise estimate off). The two loops take the same 115 decisions,
-with held states 1.6 % apart (RMS), then part, so the two figures are two realisations: a
-1024-decision record's SNDR moves by several dB with the tone's phase. The 4096-decision record of `make sine-long` at tt (circuit of commit bb863a0,
-before the logic's junction estimate) read 46.37 dB against the model's 44.11 dB on its input,
-with no decision against the held v2 (verification notes). Noise of this clocked circuit is not
-in a transient; the model's kT/C and OTA noise are estimates (.noise).
+reset state, 43.27 dB (thermal noise estimate off). The two loops take the same 91 decisions,
+with held states 1.3 % apart (RMS), then part, so the two figures are two realisations: a
+1024-decision record's SNDR moves by several dB with the tone's phase. The 4096-decision record
+of `make sine-long` at tt (circuit of commit bb863a0, before the logic's junction estimate and
+the charge tolerance) read 46.37 dB against the model's 44.11 dB on its input, with no decision
+against the held v2 (verification notes). Noise of this clocked circuit is not in a transient;
+the model's kT/C and OTA noise are estimates (.noise).
 
 ![Model SNDR against amplitude at each corner](doc/img/model_sndr_amplitude.png)
 
 The model bench's sweep at each corner in the same CI run (model; parameters from that corner's
 block runs, the comparator's offset from mismatch draw seed 1; plotted by `doc/datasheet.py`,
-generated file). The peak-SNDR rows rest on it: 46.12 dB at tt, 46.16 dB at ss_cold, 45.88 dB at ss_hot and 46.08 dB at ff_cold, each at
-−2.5 dBFS: 0.88 dB over the 45 dB row at its worst.
+generated file). The peak-SNDR rows rest on it: 46.12 dB at tt, 46.16 dB at ss_cold, 45.88 dB at
+ss_hot and 46.08 dB at ff_cold, each at −2.5 dBFS: 0.88 dB over the 45 dB row at its worst.
 
-Run time: the CI run above took 68.2 minutes of wall time and 383 CPU minutes on 8 cores (with
-about 20 CPU minutes of other simulations beside it in its first 25 minutes: the phases and flow
-runs of a mend that was not kept, failure notes, entry 49). The aim is 30 minutes and 200 CPU
-minutes, missed and listed in `signoff/pending`; the CI run of bb863a0, with the 4096-decision
-sine record running beside it, took 56.0 and 342. The sine record at tt is the floor: 1092 clocks in one ngspice thread, 64
-minutes here at 3.5 s of CPU a clock (720 Newton iterations and 133 time points a clock, ngspice's
-own counts). `make demo` takes 7.6 minutes, at 3.1 s of CPU a clock at tt with its three
-records at once; `doc/verification.md` gives each
-bench's share and the run-time studies.
-
+Run time: the CI run above took 50.9 minutes of wall time and 273.6 CPU minutes on 8 cores
+(`/usr/bin/time`: real, and user plus system), with nothing else running. The sine record at tt
+(1092 clocks in one ngspice thread, after its block decks) ran from minute 1.5 to 46.0; the dc
+bench's runs ended at 46.1 (tt), 44.8 (ss_cold), 39.5 (ss_hot) and 47.1 (ff_cold) minutes, so
+two of them ended up to 1.1 minutes after the record, and the planted faults took 3.2 minutes
+after that. ngspice's own counts a clock: the sine record 1607 Newton iterations and 383 time
+points (2.45 s of CPU); one channel in dc 1377 to 1707 iterations and 327 to 393 time points
+(2.29 to 2.57 s); the pair 1425 to 1733 and 340 to 397 (6.19 to 7.61 s). The charge tolerance
+that keeps the logic's flops right (failure notes, entry 50) costs about 2.9 times the time
+points a clock, and the pair costs nearly three channels (entry 51), so the dc bench at a
+corner costs about as much as the sine record. The CI run of 85fe9a9, with the same figures
+(values.csv equal) and the sine bench's block decks after its record, took 41.4 minutes and
+214.7 CPU minutes on a less loaded host (2.01 s a clock for the sine record); there the record
+ended at 36.5 minutes and the dc bench at ff_cold 0.7 minutes after it. The seconds depend on
+the host's load; the counts do not. The aim of 30 minutes and 200 CPU minutes is missed and
+listed in `signoff/pending`. `make demo` takes 10 minutes on 3 cores; `doc/verification.md`
+gives each bench's share.
 
 ### Run-time changes, before and after
 
@@ -136,6 +155,7 @@ circuit:
 | block decks: a step limit where the deck has no fast edge, the KLU solver, a faster CMFB search (`signoff sim` of each at the four corners, one run at a time) | the model's block decks at tt 575 → 239 s of CPU; gres 122 → 45 s, ota1_settle 143 → 65 s, comp 66 → 22 s at tt | g 0.0127217 → 0.0127226 at tt, 0.0127349 → 0.0127351 at ss_cold, 0.012726 → 0.0127271 at ss_hot, 0.0127051 → 0.0127055 at ff_cold (largest change 1.1e-6); b1, b2, c1 within 5e-5; OTA gains within 2e-4 dB and phase margins within 1e-4°; comparator decision times within 0.1 ps; OTA1's settling error 5.1e-4 → 4.4e-4 % at tt, 4.6e-3 → 4.9e-3 % at ss_cold (limit 0.2 %); noise densities unchanged |
 | dc transients released after 12.6 clocks instead of 30.6 (start-up ends by 9.2 clocks; `signoff sim` of dc at tt, both) | 302 → 269 clocks a record | the same 768 decisions but the +0.5 FS record's from decision 193 on; the three bitstream means equal. The 18 clocks of extra settling leave the OTAs' and references' state at the release a little different, and the difference grows in the loop until a decision near the threshold goes the other way |
 | the logic's cells with their junction estimate (a design fix, failure notes, entry 47; its cost shown for the record) | at ff_cold 1423 → 1154 Newton iterations a clock (−0.5 FS record, up to decision 101); at tt 698 → 715 (dc) and 712 → 720 (sine), in the CI runs of bb863a0 and cbc35af | a design change, so decisions may move: at tt the three records keep their first 58, 42 and 108 decisions and then differ at decisions near the threshold (the old records had parted from the model at 58, 42 and 100, the new ones follow it for 116, 256 and 100); the bitstream means are equal; the sine record reads 45.34 dB against 47.34 dB, with the model on the same input at 43.27 dB both times (it follows the model for 115 decisions instead of 12); g and every block figure unchanged (their decks have no logic) |
+| the charge tolerance chgtol = 1e-15 in the whole-modulator benches (a correctness fix, failure notes, entry 50; its cost shown for the record) | the sine record at tt 720 → 1607 Newton iterations and 133 → 383 time points a clock (CI runs of cbc35af and 85fe9a9); the pair's 219-clock window at tt 746 → 1625 and 138 → 387 | a change of accuracy, so decisions move where the integration had erred: dout's lost decision in the pair is recorded right; the sine record reads 46.99 dB against 45.34 dB, the model on the same input 43.27 dB both times (the loops share 91 decisions, against 115); the trajectory row reads 0.63, 0.35, 0.28 and 1.63 % at tt, ss_cold, ss_hot and ff_cold against 1.65, 2.68, 1.16 and 2.88 %; the bitstream means are equal; the block figures unchanged (their decks keep the default) |
 
 The sine record's SNDR moved by the comparator's new clock (a design fix, failure notes, entry
 43), not by a run-time change, so it has no before-and-after pair here.
@@ -162,7 +182,7 @@ Wall times on this 8-core machine:
 |---|---|---|
 | `make setup` | the Python packages that the scripts and tests import | under a minute |
 | `make demo` | the main job (above) | 10 minutes (3 cores) |
-| `make check` | the tests (above); what `.ci/run` calls | 56 to 68 minutes on 8 cores (CI runs above) |
+| `make check` | the tests (above); what `.ci/run` calls | 41 to 51 minutes on 8 cores (CI runs above) |
 | `make test` | unit tests of the scripts, the model and the logic | 25 seconds |
 | `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 20 s, ota1_ac 5 s, gres 45 s, startup 3 min, iq 4 min, model 7 min, dc 26 to 29 min, sine 32 min |
 | `make sine-long` | the 4096-decision sine record at tt beside the model | 3 hours, measured before the charge tolerance of failure note 50, which makes a clock about 1.9 times dearer |

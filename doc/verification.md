@@ -87,30 +87,37 @@ from the run folders' file times (wall minutes a bench run).
 | commit 391586d | 82 | 467 | sine, 53 minutes, started 23 minutes in |
 | commit bb863a0 (cheaper block decks, shorter reset, rows reordered, pc clock; the 4096-decision sine record ran beside it) | 56.0 | 342 | sine, 51.9 minutes, started at once |
 | commit cbc35af (the logic's cells with their junction estimate; about 20 CPU minutes of other simulations beside it in its first 25 minutes) | 68.2 | 383 | sine, 63.9 minutes, started at once |
+| commit 85fe9a9 (the I/Q pair in dc, chgtol 1e-15, command benches one run at a time) | 41.4 | 214.7 | sine, 37.9 minutes with its block decks after the record (ended 36.5 minutes in); dc at ff_cold 37.2 |
+| commit 41beb92 (the sine bench's block decks before its record; a more loaded host) | 50.9 | 273.6 | dc at ff_cold, 47.1 minutes; the sine record ran from 1.5 to 46.0 minutes |
 
-Wall minutes a run in the CI run of cbc35af, from the run folders (several runs at once on
-8 cores, the dc transients at nice 5):
+Wall minutes a run in the CI run of 41beb92, from the run folders (several runs at once on
+8 cores; each command bench runs its simulations one after another):
 
 | bench | runs | minutes a run | started, minutes in | ended, minutes in |
 |---|---|---|---|---|
-| sine | 1 | 63.9 | 0 | 63.9 |
-| dc | 4 | 42.6 to 52.6 | 0 | 52.6 |
-| model | 4 | 6.1 to 11.0 | 0 | 16.5 |
-| gres | 24 | 0.7 to 1.5 | 10.9 | 20.6 |
-| ota1_dc, ota1_ac, ota1_settle, ota2_ac | 16 | 0.1 to 1.4 | 19.9 | 23.4 |
-| startup | 4 | 5.7 to 8.1 | 22.2 | 36.4 |
-| comp | 20 | 0.4 to 0.5 | 28.4 | 32.9 |
-| logic_tb, logic_reset | 2 | 0.6, under 0.1 | 32.8 | 33.4 |
-| flow | 1 | 6.8 | 32.9 | 39.7 |
+| sine (block decks, then the record) | 1 | 46.1 | 0 | 46.1 (the record 1.5 to 46.0) |
+| dc (the pair, one channel, block decks) | 4 | 39.5 to 47.1 | 0 | 39.5, 44.8, 46.1, 47.1 (ss_hot, ss_cold, tt, ff_cold) |
+| model | 4 | 1.5 to 1.6 | 0 | 3.3 |
+| gres | 24 | 0.3 | 1.8 | 4.8 |
+| ota1_dc, ota1_ac, ota1_settle, ota2_ac | 16 | 0.0 to 0.4 | 4.5 | 5.6 |
+| startup | 4 | 3.5 to 4.0 | 5.3 | 12.9 |
+| comp | 20 | 0.2 | 9.2 | 10.9 |
+| logic_tb, logic_reset | 2 | 0.2, under 0.1 | 10.9 | 11.1 |
+| flow | 1 | 2.3 | 10.9 | 13.2 |
+| iq | 1 | 4.2 | 11.1 | 15.3 |
 
-signoff/int1.toml took under a minute before it, and the planted faults 3.4 minutes after the sine
-record.
+signoff/int1.toml took under a minute before it, and the planted faults 3.2 minutes after the
+last dc run.
 
-The sine record is the floor: 1092 clocks of the whole modulator in one ngspice thread, started
-first. Everything else ends while it runs; the dc transients, four corners of three records
-each, run beside it. The target of 30 minutes and 200 CPU minutes is missed and stays in
-`signoff/pending` with these figures: no simulator option or leaner generator that keeps the
-decisions comes near half the cost (below), and nothing may be cut.
+The sine record and the dc bench now cost about the same at each corner: 1092 clocks of one
+channel against 269 clocks of the pair (nearly three channels) and 269 of one channel, each
+bench with its block decks. With signoff counting a command bench as one core, the dc bench runs
+its pair, its single channel and its block decks one after another, and at tt and ff_cold its
+last block decks ended up to 1.1 minutes after the sine record. Everything else ends within the
+first 16 minutes. The target of 30 minutes and 200 CPU minutes is missed and stays in
+`signoff/pending` with these figures: no simulator option that keeps the decisions comes near
+half the cost (below), the charge tolerance that keeps them right costs 2.9 times the time
+points a clock, and nothing may be cut.
 
 ### The whole-modulator transient
 
@@ -126,8 +133,17 @@ and `cpu_s_per_clock`), the whole modulator with bias, ota1 and int1_caps extrac
 | dc, CI of cbc35af | tt / ff_cold | 715 / 1185 | 134 / 157 | 9.7 / 11.6 (nice 5, machine full) |
 | dc at ff_cold alone on the machine (signoff sim, working tree of cbc35af) | ff_cold | 1185 | 157 | 4.5 (three records and the block decks at once) |
 | demo (make demo, three 128-decision records at once) | tt | 714 | 134 | 3.09 (three records and the block decks at once, the machine otherwise idle) |
+| sine, CI of 85fe9a9 (chgtol 1e-15, failure notes, entry 50) | tt | 1607 | 383 | 2.01 (machine full) |
+| dc, one channel, CI of 85fe9a9 | tt / ss_cold / ss_hot / ff_cold | 1615 / 1588 / 1377 / 1707 | 387 / 373 / 327 / 393 | 2.18 / 2.13 / 1.84 / 2.36 (machine full) |
+| dc, the I/Q pair, CI of 85fe9a9 | tt / ss_cold / ss_hot / ff_cold | 1627 / 1605 / 1425 / 1733 | 388 / 374 / 340 / 397 | 5.17 / 4.89 / 4.43 / 5.60 (machine full) |
+| dc, the I/Q pair before the charge tolerance (signoff sim, working tree) | tt | 746 | 138 | 2.29 (two other simulations beside it) |
 
-The iterations and time points a clock do not depend on the machine's load; the CPU seconds do,
+With the charge tolerance of 1e-15 C (entry 50) a clock takes about 2.2 times the iterations
+and 2.9 times the time points at tt, but the cold corners no longer cost much more than tt. The
+pair takes about as many iterations and time points a clock as one channel, since both
+channels' edges fall together, but each iteration costs about 2.5 times as much: ngspice's
+device load per iteration is 2.36 ms for the pair against 0.91 ms for one channel, for twice the
+devices (entry 51). The iterations and time points a clock do not depend on the machine's load; the CPU seconds do,
 strongly (the same deck reads 2.4 to 3 times as many seconds a clock with 8 simulations beside
 it as alone). The plan's budget of 1.2 s of CPU a clock at tt is missed: at about 700 Newton
 iterations and 130 time points a clock, a clock costs about 3 s of CPU on this machine with only the demo's runs on it.
