@@ -51,9 +51,7 @@ def main() -> int:
         print(f"line_q_dbfs = {10 * np.log10(line_q / 0.5):.2f}")
         print(f"floor_q_dbfs = {10 * np.log10(floor_q / 0.5):.2f}")
         print(f"crosstalk_db = {10 * np.log10(line_q / line_i):.2f}")
-        acct = decks.accounting(log)
-        for k in ("iterations", "timepoints", "cpu_s"):
-            print(f"{k}_per_clock = {acct[k] / clocks:.3f}")
+        decks.print_per_clock(log, clocks)
         np.savetxt(top / "records.txt", np.column_stack([bits_i, bits_q]), fmt="%.0f",
                    header="I and Q decisions, decision j a row (SKIP settling decisions first)")
     except RecordError as e:

@@ -119,10 +119,8 @@ def main() -> int:
         print(f"traj_cycles = {min(t['cycles'] for t in traj.values())}")
         print(f"traj_rms_pct = {max(t['rms_pct'] for t in traj.values()):.3f}")
         print(f"wrong_decisions = {wrong}")
-        for folder, suffix in (("xp025", ""), ("iq", "_iq")):
-            acct = decks.accounting(logs[folder])
-            for k in ("iterations", "timepoints", "cpu_s"):
-                print(f"{k}_per_clock{suffix} = {acct[k] / clocks_of(count):.3f}")
+        decks.print_per_clock(logs["xp025"], clocks_of(count))
+        decks.print_per_clock(logs["iq"], clocks_of(count), "_iq")
         print(f"t_release_ns = {t_rel * 1e9:.3f}")
         print(f"err_pos_pct = {mean_error_pct(bits['p050'], 0.5, count):.3f}")
         print(f"err_neg_pct = {mean_error_pct(bits['m050'], -0.5, count):.3f}")

@@ -173,3 +173,11 @@ def accounting(text: str) -> dict[str, float]:
             raise RecordError(f"the run's log has {len(m)} '{pat}' lines, one expected")
         out[name] = float(m[0])
     return out
+
+
+def print_per_clock(text: str, clocks: float, suffix: str = "") -> None:
+    """Print a transient's counts a clock from its log: iterations_per_clock, timepoints_per_clock
+    and cpu_s_per_clock, each name followed by suffix."""
+    acct = accounting(text)
+    for k in ("iterations", "timepoints", "cpu_s"):
+        print(f"{k}_per_clock{suffix} = {acct[k] / clocks:.3f}")

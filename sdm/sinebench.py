@@ -110,9 +110,7 @@ def main() -> int:
         print(f"traj_cycles = {traj['cycles']}")
         print(f"traj_rms_pct = {traj['rms_pct']:.3f}")
         print(f"wrong_decisions = {wrong_decisions(bits, v2, MARGIN)}")
-        acct = decks.accounting(log)
-        for k in ("iterations", "timepoints", "cpu_s"):
-            print(f"{k}_per_clock = {acct[k] / clocks:.3f}")
+        decks.print_per_clock(log, clocks)
         np.savetxt(top / "records.txt", np.column_stack([bits, v1, v2, ym, v1m, v2m, x]), fmt="%.6e",
                    header="transistor y v1 v2, model y v1 v2 (noise off), input x; decision j a row")
     except (RecordError, ModelError) as e:

@@ -97,3 +97,10 @@ def test_run_all_runs_one_at_a_time_in_order_and_names_every_failure(tmp_path, m
 def test_run_all_refuses_two_runs_of_one_name(tmp_path):
     with pytest.raises(RecordError, match="same name"):
         decks.run_all([("gres", tmp_path / "a.sp"), ("gres", tmp_path / "b.sp")])
+
+
+def test_print_per_clock_divides_by_the_clocks(capsys):
+    decks.print_per_clock(LOG, 10, "_iq")
+    assert capsys.readouterr().out.splitlines() == [
+        "iterations_per_clock_iq = 3020.700", "timepoints_per_clock_iq = 538.000",
+        "cpu_s_per_clock_iq = 13.256"]
