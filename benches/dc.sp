@@ -1,6 +1,6 @@
 dc: bitstream mean of the whole modulator for a DC input, 256 decisions after reset
-* Template of the dc command bench (sdm/dcbench.py runs it for x = -0.5, +0.25, +0.5 FS in
-* parallel and computes err_pos_pct, err_neg_pct, idd_ua and the model's agreement); run alone it
+* Template of the dc command bench's single-channel run (sdm/dcbench.py runs it at x = +0.25 FS for
+* idd_ua and the model's agreement, beside the I/Q pair's run of benches/dc_iq.sp); run alone it
 * converts x = xdc. It writes time, dout and rst to dc.txt and the integrator outputs to
 * states.txt. Reset is released 12.6 clocks in: the supply is up after 0.1 us and both output
 * common modes settle within 9.2 clocks of a 1 us ramp at every corner (startup bench).

@@ -59,7 +59,7 @@ figures, extracted where the first integrator is drawn.
    * - R9
      - no run-time budget
      - the whole-modulator transient's seconds per clock at tt, measured on the dc and sine runs
-     - first cut: about 1.8 s of CPU a clock at tt (sine: 1092 clocks in 32.2 CPU minutes); with int1 drawn, the dc bench at tt on the loaded 8-core machine: 2.37 s a clock on the schematics, 3.22 s with the extracted int1 leaves (README, run time): over the 1.2 s budget, listed in signoff/pending; the dc bench runs its three inputs in parallel and the sine run is one record at tt; CI with the model, logic and flow (commit dc6c46e): 99 minutes, 559 CPU minutes on 8 cores
+     - first cut: about 1.8 s of CPU a clock at tt (sine: 1092 clocks in 32.2 CPU minutes); with int1 drawn, the dc bench at tt on the loaded 8-core machine: 2.37 s a clock on the schematics, 3.22 s with the extracted int1 leaves (README, run time): over the 1.2 s budget, listed in signoff/pending; the dc bench ran its three inputs in parallel (one run at a time since the I/Q pair, P3) and the sine run is one record at tt; CI with the model, logic and flow (commit dc6c46e): 99 minutes, 559 CPU minutes on 8 cores
    * - R10
      - the settling bench's step was smaller than the loop's
      - ``budget/budget.py`` (model) gives the largest Δv1 at the peak-SNDR amplitude; ``ota1_settle`` steps at least 1.1 times that

@@ -53,7 +53,8 @@ references and vcm are shared, each over an estimated 200 µm wire:
 
 Figures from `signoff run` in the CI run of commit 41beb92 (`bash .ci/run` on a clean clone with
 an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
-change documents, the datasheet generator's source column and the pending list only). Its last lines: `SIGNOFF PASS int1: 6 passed; not
+change documents, the datasheet generator's source column, the pending list, and the three
+benches' printing of ngspice's counts into one helper with the same output). Its last lines: `SIGNOFF PASS int1: 6 passed; not
 applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm (not signed off): 2 passed; open: spec;
 not applicable: ...` (exit 0). Only a `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure stands in `signoff/pending`. `doc/datasheet.md` holds every row at every corner

@@ -72,8 +72,8 @@ each capacitor's unit count in the netlists). It writes them to `params.txt` bes
 and runs the model at 65536 samples, −8 … −1 dBFS in 0.5 dB steps, tone at bin 331 (32.3 kHz:
 3rd and 5th harmonics in band), each amplitude averaged over 8 tone phases, and prints
 `sndr_peak_db`. No parameter is typed in; a missing figure fails the bench. The dc and sine
-benches run the same block decks (the comparator nominal, as their transistor records are) after
-their transients, one run at a time, and the model on the same inputs from the same reset state: the dc bench's
+benches run the same block decks (the comparator nominal, as their transistor records are), the
+dc bench after its transients and the sine bench before its record, one run at a time, and the model on the same inputs from the same reset state: the dc bench's
 `agree_pct`, its state-by-state `traj_rms_pct` and the sine bench's `model_sndr_db` (the
 verification notes describe them). OTA2's least gain, taken over ±0.8 V, is applied from 0.5 V of swing
 on (pessimistic). `make model` builds the model with Verilator; `tests/test_model.py` checks that
