@@ -37,7 +37,7 @@ cl11 dout 0 10f
 cl12 pc   0 11f
 
 .control
-save v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rst) v(rst_n) v(dout) v(pc) i(vdd)
+save v(vdd) v(clk) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db) v(rst) v(rst_n) v(dout) v(pc) i(vdd)
 * max step 0.1 ns: edges are read to some +/-30 ps (0.5 ns gave +/-0.2 ns); pulse times are
 * literals and the max step is no 10-20 ps divisor of them (ngspice stalls at such a breakpoint)
 tran 0.1n 1900n
@@ -115,6 +115,18 @@ while k lt 10
   end
   let k = k + 1
 end
+* dout's delay after clk's rise at the logic's pin, both edges (cycles 6 and 7): the decimator's
+* input delay
+let t6e = t6 - 20n
+let t7e = t7 - 20n
+meas tran t_ckr6 when v(clk)=$&h rise=1 td=$&t6e
+meas tran t_ckr7 when v(clk)=$&h rise=1 td=$&t7e
+meas tran t_do6  when v(dout)=$&h cross=1 td=$&t_ckr6
+meas tran t_do7  when v(dout)=$&h cross=1 td=$&t_ckr7
+let dout_dly6_ns = (t_do6 - t_ckr6)*1e9
+let dout_dly7_ns = (t_do7 - t_ckr7)*1e9
+echo "dout_dly6_ns = $&dout_dly6_ns"
+echo "dout_dly7_ns = $&dout_dly7_ns"
 let ta = t_rsnf + 5n
 meas tran dclr find v(dout) at=$&ta
 let dout_ok = dout_ok & (dclr lt 0.1*vh)

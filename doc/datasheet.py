@@ -35,7 +35,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 CONDITIONS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -40 C", "ss_hot": "ss, 1.7 V, 85 C",
               "ff_cold": "ff, 1.9 V, -40 C"}
 # benches whose figures come from no SPICE netlist of the cells (their run records no cells)
-NOT_SPICE = {"logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)"}
+NOT_SPICE = {"logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)",
+             "cic_tb": "RTL (Verilator, around two models)", "cic_reset": "RTL (Icarus, kit cell models)",
+             "cic_flow": "routed decimator pair (OpenROAD, slow and fast Liberty)"}
 FOOT = {
     "comp_offset": "sigma of 20 mismatch samples at tt",
     "int1_area": "the int1_caps array; the abutted top with ota1 and bias is 184.4 x 118.0 um",
@@ -44,7 +46,7 @@ FOOT = {
     "flow_gap": "simulated at ff_cold by the flow bench",
 }
 # benches that run once, with no process corner: their figure stands in the tt column, marked
-ONCE = {"logic_tb", "logic_reset", "flow"}
+ONCE = {"logic_tb", "logic_reset", "flow", "cic_tb", "cic_reset", "cic_flow"}
 CELL_LINE = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
 
 
@@ -233,6 +235,51 @@ def pair_section(build: Path, run: str, crosstalk: Path, crosstalk_run: str) -> 
         "from " + crosstalk_run + ".", ""]
 
 
+def decimator_section(build: Path, run: str) -> list[str]:
+    """The decimator pair: pins, word format and timing, droop, SNDR, area and power."""
+    spec = build / "sdm" / "spec"
+    tb = printed(spec / "cic_tb" / "tt" / "command.log",
+                 ["bit_sndr_i_db", "word_sndr_i_db", "bit_sndr_q_db", "word_sndr_q_db",
+                  "droop_32k_db", "droop_100k_db", "droop_200k_db"])
+    fl = printed(spec / "cic_flow" / "tt" / "command.log",
+                 ["area_um2", "die_area_um2", "power_uw", "setup_slack_ns", "hold_slack_ns", "gate_mismatches"])
+    return [
+        "## The decimator pair (logic/cic_iq.sv)", "",
+        "Two sinc3 decimators by 4 (Hogenauer form, differential delay 1) turn dout_i and dout_q "
+        "into 8-bit words at 1.6 MS/s for the receiver's own filter. Both share one divide-by-4 "
+        "counter, so word_i and word_q are taken on the same clock and flagged by one valid pulse.", "",
+        "| pin | direction | function |", "|---|---|---|",
+        "| clk | in | 6.4 MHz, the modulators' clock |",
+        "| rst_n | in | active low, asynchronous; released through two flops on clk's rise |",
+        "| dout_i, dout_q | in | the channels' bitstreams (1 = +FS), sampled on clk's rise |",
+        "| word_i[7:0], word_q[7:0] | out | two's complement, -64 to +64 LSB for -1 to +1 FS; "
+        "change on clk's fall |",
+        "| valid | out | high for one clk cycle; the words are read on the rise that ends it |", "",
+        "| figure | value | source |", "|---|---|---|",
+        "| word rate | 1.6 MS/s (one word a channel every 4 clocks) | RTL |",
+        "| word of decisions x[n] (n = the integrating clk rise, from 1) | word read at rise e "
+        "(e = 5, 9, 13 ...) = sum of h[j] x[e-4-j], h = 1 3 6 10 12 12 10 6 3 1 | RTL, cic_tb |",
+        "| latency | 4 clocks from the newest decision's sampling rise to the rise that reads its "
+        "word; group delay of the filter 4.5 decisions more | RTL |",
+        "| valid timing | rises after a clk rise, falls after the next; a word changes on the clk "
+        "fall before valid rises and holds for four clocks | RTL |",
+        "| reset | words 0 and valid low while rst_n is low, with or without the clock; the first "
+        "decision integrated is the one sampled on the third clk rise after rst_n rises | RTL, cic_reset |",
+        f"| droop at 32, 100 and 200 kHz | {tb['droop_32k_db']:.2f}, {tb['droop_100k_db']:.2f}, "
+        f"{tb['droop_200k_db']:.2f} dB | sinc3 response (sdm/cic.py) |",
+        f"| SNDR, -2.5 dBFS at 32.3 kHz, 65536 decisions (ideal loop model): bitstream, and words "
+        f"with the droop divided out | I {tb['bit_sndr_i_db']:.2f} and {tb['word_sndr_i_db']:.2f} dB, "
+        f"Q {tb['bit_sndr_q_db']:.2f} and {tb['word_sndr_q_db']:.2f} dB | model and RTL (cic_tb) |",
+        f"| cell area of the pair (die) | {fl['area_um2']:.0f} um2 ({fl['die_area_um2']:.0f} um2) | routed logic (cic_flow) |",
+        f"| power of the pair, the flow's estimate | {fl['power_uw']:.1f} uW | routed logic (cic_flow) |",
+        f"| worst setup / hold slack, slow and fast Liberty, 5 % derate | {fl['setup_slack_ns']:.2f} / "
+        f"{fl['hold_slack_ns']:.2f} ns | routed logic (cic_flow) |",
+        f"| routed netlist against the RTL in Icarus, cycles whose words or valid differ | "
+        f"{int(fl['gate_mismatches'])} | routed logic (cic_flow, kit cell models) |", "",
+        "The words' SNDR comes from the ideal loop's bitstreams (the model with ideal parameters), "
+        "so it shows what the decimator keeps, not the circuit's SNDR. All figures from " + run + ".", ""]
+
+
 def model_curves(build: Path) -> dict[str, tuple[list[float], list[float]]]:
     curves = {}
     for c in CORNERS:
@@ -320,7 +367,8 @@ def main() -> int:
           "signed off.", "",
           "### signoff/sdm.toml", ""] + config_table("sdm", build) + [
           "", "### signoff/int1.toml (the drawn leaves alone)", ""] + config_table("int1", build) + [
-          ""] + pair_section(build, a.run, Path(a.crosstalk), a.crosstalk_run) + [
+          ""] + pair_section(build, a.run, Path(a.crosstalk), a.crosstalk_run) + (
+          decimator_section(build, a.run)) + [
           "", "## Model parameters at tt", "",
           f"From the model bench's block runs at tt (`{ptt.relative_to(build)}`); noise figures are "
           "estimates.", "", "| parameter | value | source |", "|---|---|---|"]

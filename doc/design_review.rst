@@ -3,7 +3,7 @@ Design review
 
 The project's one review document: the review table (the design review of the plan, findings R1
 to R10, the design review of the first cut, F1 to F4, of the drawn core, the model and the
-logic, F5 to F11, and of the plan for the Q channel, P3, P5 and P6), each finding with the test or run in
+logic, F5 to F11, and of the plan for the Q channel and the decimator, P1 to P6), each finding with the test or run in
 this project that answers it and its result; then the cases of the second review of the plan.
 
 Review table
@@ -108,10 +108,22 @@ figures, extracted where the first integrator is drawn.
      - the transistor loop may be worse than the model that carries the SNDR rows
      - the sine bench prints the model's SNDR on the record's own input; ``make sine-long`` (4096 decisions at tt) against the model; the mechanism found: the comparator decided on p1's rise inside a kick of v2 that repeated the previous decision (failure notes, entry 43), mended by the comparator clock pc in the non-overlap gap; the project row ``decision_sign`` at every corner
      - CI of cbc35af: the sine record at tt 45.34 dB, the model on the same input 43.27 dB (the same 115 decisions first); ``make sine-long`` on the circuit of bb863a0: 46.37 dB against the model's 44.11 dB, no decision against the held v2; ``decision_sign`` 0 at every corner (2 at ff_cold in the CI of bb863a0: dout's flop lost the decision across one long time step, mended by the logic's junction estimate, failure notes, entry 47)
+   * - P1
+     - a first integrator one bit short escapes the planted-fault patterns
+     - sinc³ by 4 with 8-bit registers; ``cic_tb`` checks every word against a direct convolution with the impulse response, every integrator against its running sum modulo 2⁸, and runs 320 equal decisions (all ones, all zeros) from reset and after one opposite bit, after 0 to 3 alternating bits, so that a run starts at every decimation phase; the planted fault ``cic_short_integrator`` makes the first integrator 7 bits
+     - RTL, ``signoff sim`` of ``cic_tb`` on the fault's patch: the register check fails from decision 131 of the dc record; the words fail in the dc record and in 8 of the 16 directed runs, exactly one of the two runs (from reset, after one opposite bit) at each of the four starting phases; the sine record's first integrator stays within ±63 and catches nothing. The fault is caught at every phase
+   * - P2
+     - decimating by 8 loses 1 dB once the droop is taken out
+     - sinc³ by 4 to 1.6 MS/s; ``cic_tb`` prints the words' SNDR with the droop divided out beside the bitstream's on the same −2.5 dBFS record (``sdm/cic.py``, tested in ``tests/test_cic.py``)
+     - model (ideal loop) and RTL, ``signoff sim`` of ``cic_tb``: bitstream 46.38 and 46.45 dB, words 46.26 and 46.36 dB (I and Q), a loss of 0.09 to 0.12 dB against the plan's 0.05 dB; droop −0.02, −0.16 and −0.63 dB at 32, 100 and 200 kHz
    * - P3
      - the run-time budget was broken and the pair's bench uncosted
      - the dc bench's ±0.5 FS records are one transient of the pair from one reset (``benches/dc_iq.sp``, I at +0.5 FS, Q at −0.5 FS), its +0.25 FS record the single channel's; every command bench (dc, sine, model, iq) runs its simulations one after another (``sdm/decks.py`` run_all, ``tests/test_decks.py``); dc prints ngspice's counts a clock for the single channel and for the pair; the README gives CI's minutes and the run folders' times
      - schematic with int1 extracted, dc at tt: the pair 746 iterations, 138 time points and 2.29 s of CPU a clock, one channel 711, 134 and 0.86 s: the pair costs 2.7 channels a clock, not two (failure notes, entry 51); with the charge tolerance of entry 50, CI of 41beb92: 50.9 minutes and 273.6 CPU minutes; the sine record 1607 iterations and 383 time points a clock, ran from minute 1.5 to 46.0; the dc bench's runs (the pair 1425 to 1733 iterations a clock) ended at 39.5 to 47.1 minutes, at tt and ff_cold up to 1.1 minutes after the record (85fe9a9: 41.4 minutes, dc at ff_cold 0.7 after it): the sine record no longer ends last by itself, and the miss is in signoff/pending (``runtime-budget``)
+   * - P4
+     - the decimator's power budget was below its flops' clock power
+     - by 4 with 8-bit registers: 48 integrator flops at 6.4 MHz; the combs and words on a gated clock at 1.6 MHz (the kit's dlclkp on the inverted clock); ``flow/cic.py`` prints the flow's own estimate and OpenSTA's power at tt with the activity of the routed netlist's replay; project row ``cic_power`` (≤ 40 µW)
+     - routed logic, ``signoff sim`` of ``cic_flow``: 44.9 µW at tt after three attempts (52.7, 47.3, 44.9 µW; failure notes, entry 52), the flow's default-activity estimate 97.6 µW at its fast corner; missed and listed in signoff/pending
    * - P5
      - the pair's Φ1 skew figure could not fail
      - dropped, no row: both generators take clk through their own wire (the kit's met3, 9 Ω and 20 fF each) from one pin; the model's matching takes no skew; the design notes give the 0.5 ns that would bring the image rejection to 70 dB

@@ -6,3 +6,12 @@ flow:
 
 flow-clean:
 	rm -rf build/flow
+
+# The decimator pair through the same flow, then its routed netlist replayed against the RTL
+# bench's trace (flow/cic.py; work in build/cic_flow).
+.PHONY: cic-flow cic-flow-clean
+cic-flow:
+	python3 flow/cic.py
+
+cic-flow-clean:
+	rm -rf build/cic_flow

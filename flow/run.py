@@ -20,21 +20,19 @@
    least lead before p1's rise (pc_lead_ns) and least lag after p2d's fall (pc_lag_ns).
 Exits non-zero when a step, a report or a figure is missing.
 """
-import json, os, re, shutil, subprocess, sys, time
+import os, re, subprocess, sys, time
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..'))
 sys.path.insert(0, ROOT)
+from flow.orfs import Flow  # noqa: E402
 from sdm import decks  # noqa: E402  (the kit's hd cell subcircuits)
 from sdm import hd_cells  # noqa: E402  (the logic's cells with their junction estimate)
 from sdm.spectrum import RecordError  # noqa: E402
 WORK = os.path.abspath(os.path.join(os.environ['SIGNOFF_DIR'], 'flow') if os.environ.get('SIGNOFF_DIR')
                        else os.path.join(ROOT, 'build', 'flow'))
-ORFS = os.path.join(WORK, 'orfs')
-FLOW_HOME = os.environ['FLOW_HOME']
+FLOW = Flow('sdm_logic', os.path.join(ROOT, 'flow', 'config.mk'), WORK, 'flow')
 PDK = os.environ['PDK_ROOT']
-RES = os.path.join(ORFS, 'results', 'sky130hd', 'sdm_logic', 'base')
-REP = os.path.join(ORFS, 'reports', 'sky130hd', 'sdm_logic', 'base')
-LOG = os.path.join(ORFS, 'logs', 'sky130hd', 'sdm_logic', 'base')
+RES = FLOW.results
 
 # The generator and its drivers (logic/sdm_logic.sv): instance -> cell. Their delays are the
 # design, so the flow may neither resize, merge nor buffer them.
@@ -65,14 +63,11 @@ GEN_NETS = {
 FLOP_NETS = {'g1b', 'g2', 'q'}
 
 
-def fail(msg):
-    print(f'flow: FAIL: {msg}', file=sys.stderr)
-    sys.exit(1)
+fail = FLOW.fail
 
 
 def run_flow():
-    shutil.rmtree(ORFS, ignore_errors=True)        # make is incremental: always a whole run
-    os.makedirs(ORFS)
+    os.makedirs(WORK, exist_ok=True)
     hook = os.path.join(WORK, 'dont_touch.tcl')
     with open(hook, 'w') as f:
         f.write('# written by flow/run.py: the generator keeps its cells and nets\n')
@@ -94,82 +89,7 @@ def run_flow():
                 'proc clock_tree_synthesis {args} {\n'
                 '  puts "clock_tree_synthesis: not run (flow/run.py)"\n'
                 '  set_propagated_clock [all_clocks]\n}\n')
-    cmd = ['make', '-C', FLOW_HOME, f'DESIGN_CONFIG={ROOT}/flow/config.mk', f'WORK_HOME={ORFS}',
-           'NUM_CORES=2', f'PRE_FLOORPLAN_TCL={hook}', f'SYNTH_CANONICALIZE_TCL={canon}',
-           f'PRE_CTS_TCL={nocts}', 'finish']
-    t0, c0 = time.time(), os.times()
-    with open(os.path.join(WORK, 'orfs.log'), 'w') as log:
-        rc = subprocess.call(cmd, stdout=log, stderr=subprocess.STDOUT)
-    c1 = os.times()
-    cpu = (c1.children_user - c0.children_user) + (c1.children_system - c0.children_system)
-    print(f'flow_wall_s = {time.time() - t0:.1f}')
-    print(f'flow_cpu_s = {cpu:.1f}')
-    if rc:
-        fail(f'ORFS make exited {rc} (see {WORK}/orfs.log)')
-
-
-def read_metrics():
-    """Figures from the flow's own reports: metrics JSON of the route and final stages."""
-    def metrics(name):
-        p = os.path.join(LOG, name)
-        if not os.path.exists(p):
-            fail(f'missing report {p}')
-        return json.load(open(p))
-    route, final = metrics('5_2_route.json'), metrics('6_report.json')
-    need = {'drc': (route, 'detailedroute__route__drc_errors'),
-            'ant': (route, 'detailedroute__antenna__violating__nets'),
-            'setup': (final, 'finish__timing__setup__ws'),
-            'hold': (final, 'finish__timing__hold__ws')}
-    val = {}
-    for k, (m, key) in need.items():
-        if key not in m or m[key] is None or str(m[key]).lower() in ('nan', 'inf', '-inf', 'n/a'):
-            fail(f'report has no {key}')
-        val[k] = float(m[key])
-    print(f'route_drc_errors = {int(val["drc"])}')
-    print(f'route_antenna_nets = {int(val["ant"])}')
-    print(f'route_violations = {int(val["drc"] + val["ant"])}')
-    print(f'flow_report_setup_ns = {val["setup"]:.3f}')
-    print(f'flow_report_hold_ns = {val["hold"]:.3f}')
-
-
-STA_TCL = """read_liberty {lib}
-read_db {res}/6_final.odb
-read_sdc {res}/6_final.sdc
-read_spef {res}/6_final.spef
-set_propagated_clock [all_clocks]
-report_checks -path_delay max -group_path_count 3 -format full_clock_expanded > {rep}
-report_checks -path_delay min -group_path_count 3 -format full_clock_expanded >> {rep}
-report_worst_slack -max -digits 3
-report_worst_slack -min -digits 3
-"""
-
-
-def corner_slacks():
-    """Worst setup and hold slack of the routed block with ONE Liberty corner loaded at a time.
-    With both corners in one session (the flow's own reports), OpenSTA times a generated clock's
-    latency at the other corner (the slow-corner recovery check of q at dout's flop took g2's
-    latency through the delay line from the fast Liberty), so the flow's figures mix corners."""
-    cfg = open(os.path.join(ROOT, 'flow', 'config.mk')).read()
-    libdir = os.path.join(PDK, 'sky130A', 'libs.ref', 'sky130_fd_sc_hd', 'lib')
-    worst = {}
-    for corner in ('slow', 'fast'):
-        lib = re.search(rf'^export {corner.upper()}_LIB_FILES\s*=\s*\$\(LIBDIR\)/(\S+)', cfg, re.M)
-        if not lib:
-            fail(f'no {corner.upper()}_LIB_FILES in flow/config.mk')
-        rep = os.path.join(REP, f'6_sta_{corner}.rpt')
-        tcl = os.path.join(WORK, f'sta_{corner}.tcl')
-        open(tcl, 'w').write(STA_TCL.format(lib=os.path.join(libdir, lib.group(1)), res=RES, rep=rep))
-        out = subprocess.run(['openroad', '-exit', '-no_init', '-threads', '2', tcl],
-                             capture_output=True, text=True).stdout
-        for kind in ('setup', 'hold'):
-            m = re.search(rf'^worst slack {"max" if kind == "setup" else "min"} (\S+)', out, re.M)
-            if not m or not os.path.exists(rep):
-                fail(f'single-corner timing at {corner} gave no {kind} slack (see {tcl})')
-            v = float(m.group(1))
-            print(f'{kind}_slack_{corner}_ns = {v:.3f}')
-            worst[kind] = min(worst.get(kind, v), v)
-    print(f'setup_slack_ns = {worst["setup"]:.3f}')
-    print(f'hold_slack_ns = {worst["hold"]:.3f}')
+    FLOW.run(f'PRE_FLOORPLAN_TCL={hook}', f'SYNTH_CANONICALIZE_TCL={canon}', f'PRE_CTS_TCL={nocts}')
 
 
 def read_netlist():
@@ -326,8 +246,8 @@ def simulate_gaps(insts):
 if __name__ == '__main__':
     if '--no-flow' not in sys.argv:
         run_flow()
-    read_metrics()
-    corner_slacks()
+    FLOW.route_figures()
+    FLOW.corner_slacks()
     insts = read_netlist()
     check_generator(insts)
     simulate_gaps(insts)

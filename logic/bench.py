@@ -1,9 +1,15 @@
-"""The logic block's command benches (signoff/sdm.toml, benches logic_tb and logic_reset).
+"""The logic's command benches (signoff/sdm.toml: logic_tb, logic_reset, cic_tb and cic_reset).
 
     python3 logic/bench.py tb      Verilator bench of logic/sdm_logic.sv around model/sdm_model.sv
                                    (logic/tb/logic_tb.sv); prints failures = N
     python3 logic/bench.py reset   Icarus test with the kit's hd cell models
                                    (logic/tb/logic_reset_tb.sv); prints unknown_outputs = N
+    python3 logic/bench.py cic     Verilator bench of the decimator pair logic/cic_iq.sv around two
+                                   loop models (logic/tb/cic_tb.sv); prints failures = N, then the
+                                   sine record's SNDR of the bitstreams and of the words with the
+                                   droop divided out (sdm/cic.py)
+    python3 logic/bench.py cic_reset  Icarus test of the decimator pair with the kit's cell models
+                                   (logic/tb/cic_reset_tb.sv); prints unknown_outputs = N
 
 The reset test's figure unknown_outputs counts one for each output check that reads x or z, and
 also one for each that reads a known value other than the expected one (the phases, rst and rstb
@@ -27,11 +33,21 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = "tests/cases/model_ideal.params"     # the ideal loop, from the project's root
 
 BENCHES = {
-    # name: (tools, make target, command after the build, figure)
+    # name: (tools, make target, command after the build, figure, sources)
     "tb": (["make", "verilator"], "logic-tb-bin",
-           lambda b: [os.path.join(b, "logic_tb"), "+params=" + PARAMS], "failures"),
+           lambda b: [os.path.join(b, "logic_tb"), "+params=" + PARAMS], "failures",
+           ["logic/sdm_logic.sv", "model/sdm_model.sv", PARAMS]),
     "reset": (["make", "iverilog", "vvp"], "logic-reset-bin",
-              lambda b: ["vvp", "-n", os.path.join(b, "logic_reset.vvp")], "unknown_outputs"),
+              lambda b: ["vvp", "-n", os.path.join(b, "logic_reset.vvp")], "unknown_outputs",
+              ["logic/sdm_logic.sv"]),
+    "cic": (["make", "verilator"], "cic-tb-bin",
+            lambda b: [os.path.join(b, "cic_tb"), "+params=" + PARAMS,
+                       "+bits=" + os.path.join(b, "cic_bits.txt"),
+                       "+words=" + os.path.join(b, "cic_words.txt")], "failures",
+            ["logic/cic.sv", "logic/cic_iq.sv", "model/sdm_model.sv", PARAMS]),
+    "cic_reset": (["make", "iverilog", "vvp"], "cic-reset-bin",
+                  lambda b: ["vvp", "-n", os.path.join(b, "cic_reset.vvp")], "unknown_outputs",
+                  ["logic/cic.sv", "logic/cic_iq.sv"]),
 }
 
 
@@ -42,17 +58,14 @@ def die(msg: str) -> None:
 
 def main() -> None:
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        die("usage: python3 logic/bench.py tb|reset")
-    tools, target, command, figure = BENCHES[sys.argv[1]]
+        die("usage: python3 logic/bench.py tb|reset|cic|cic_reset")
+    tools, target, command, figure, sources = BENCHES[sys.argv[1]]
     for tool in tools:
         if shutil.which(tool) is None:
             die(f"{tool} is not on PATH; the bench can't run")
-    if sys.argv[1] == "reset" and not os.environ.get("PDK_ROOT"):
+    if sys.argv[1] in ("reset", "cic_reset") and not os.environ.get("PDK_ROOT"):
         die("PDK_ROOT is not set (the kit's hd cell models); the bench can't run")
-    needed = ["logic/sdm_logic.sv", "logic/logic.mk"]
-    if sys.argv[1] == "tb":
-        needed += ["model/sdm_model.sv", PARAMS]
-    for path in needed:
+    for path in sources + ["logic/logic.mk"]:
         if not os.path.isfile(os.path.join(ROOT, path)):
             die(f"{path} is missing; the bench can't run")
 
@@ -80,6 +93,14 @@ def main() -> None:
         die(f"the simulation did not print `{figure} = N` once; no figure")
 
     sys.stdout.write(ran.stdout)
+    if sys.argv[1] == "cic":
+        sndr = subprocess.run([sys.executable, "sdm/cic.py", os.path.join(build, "cic_bits.txt"),
+                               os.path.join(build, "cic_words.txt")],
+                              cwd=ROOT, capture_output=True, text=True)
+        if sndr.returncode != 0:
+            sys.stderr.write(sndr.stdout + sndr.stderr)
+            die("the sine record's SNDR could not be taken")
+        sys.stdout.write(sndr.stdout)
     print(f"logic/bench.py {sys.argv[1]}: build {t_build:.1f} s, simulation {t_run:.1f} s")
 
 

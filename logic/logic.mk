@@ -42,3 +42,36 @@ logic-tb: $(LOGIC_BUILD)/logic_tb
 
 logic-reset: $(LOGIC_BUILD)/logic_reset.vvp
 	$(VVP) -n $(LOGIC_BUILD)/logic_reset.vvp
+
+# ---- the decimator pair (logic/cic.sv, logic/cic_iq.sv)
+#   cic-tb      Verilator bench around two loop models (logic/tb/cic_tb.sv); prints failures = N
+#   cic-reset   Icarus test with the kit's cell models (logic/tb/cic_reset_tb.sv); prints
+#               unknown_outputs = N
+CIC_RTL := logic/cic.sv logic/cic_iq.sv
+CIC_TB_SRC := logic/tb/hd_cells_sim.sv $(CIC_RTL) model/sdm_model.sv logic/tb/cic_tb.sv
+CIC_RESET_SRC := $(CIC_RTL) logic/tb/cic_reset_tb.sv
+
+.PHONY: cic-bench cic-tb cic-reset cic-tb-bin cic-reset-bin
+
+cic-bench: cic-tb cic-reset
+
+cic-tb-bin: $(LOGIC_BUILD)/cic_tb
+cic-reset-bin: $(LOGIC_BUILD)/cic_reset.vvp
+
+$(LOGIC_BUILD)/cic_tb: $(CIC_TB_SRC) logic/logic.mk
+	@mkdir -p $(LOGIC_BUILD)
+	$(VERILATOR) --binary --timing --timescale 1ns/1ps -Wall -Wno-DECLFILENAME -Wno-ZERODLY \
+	  --top-module cic_tb -Mdir $(LOGIC_BUILD)/obj_cic -o ../cic_tb \
+	  -CFLAGS -O2 -j 2 $(CIC_TB_SRC)
+
+$(LOGIC_BUILD)/cic_reset.vvp: $(CIC_RESET_SRC) logic/logic.mk
+	@test -n "$(PDK_ROOT)" || { echo "logic.mk: PDK_ROOT is not set"; exit 1; }
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -Ttyp -o $@ $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v \
+	  $(CIC_RESET_SRC)
+
+cic-tb: $(LOGIC_BUILD)/cic_tb
+	$(LOGIC_BUILD)/cic_tb +params=$(LOGIC_PARAMS)
+
+cic-reset: $(LOGIC_BUILD)/cic_reset.vvp
+	$(VVP) -n $(LOGIC_BUILD)/cic_reset.vvp

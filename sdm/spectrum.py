@@ -11,6 +11,9 @@ bins 0-1 at the mean of bins 2-3, the tone's three at the mean of bins tone - 2 
 Nothing in band is left out (review F1: leaving bins 0-7 out at bin 5 of 1024 read 0.4 dB high
 on the ideal loop).
 
+sample_powers(samples, ...) does the same for a record of any real samples in FS (a decimator's
+words), optionally with a filter's response divided out.
+
 mean_fs(bits) returns the bitstream mean in units of full scale (+1 = +FS). line_power(...) returns
 the power of one line at a bin and the in-band noise floor beside it (crosstalk between channels).
 
@@ -60,12 +63,26 @@ def inband_powers(record, fs: float, band: float, tone_bin: int,
     at tone_bin. With reference (the input sine, one sample a decision), a tone of reversed sign
     is refused."""
     b = as_bits(record)
+    if expect_len is not None and b.size != expect_len:
+        raise RecordError(f"record has {b.size} decisions, {expect_len} expected (truncated?)")
+    return sample_powers(b, fs, band, tone_bin, reference)
+
+
+def sample_powers(samples, fs: float, band: float, tone_bin: int, reference=None,
+                  response=None) -> tuple[float, float]:
+    """inband_powers of a record of any real samples in units of FS (a decimator's words scaled to
+    FS). response, if given, is the amplitude response (a function of frequency in Hz, not 0 in
+    band) that the samples went through; their spectrum is divided by its square before the
+    powers are taken, as a receiver's filter that corrects the droop would."""
+    b = np.asarray(samples, dtype=float).ravel()
     n = b.size
-    if expect_len is not None and n != expect_len:
-        raise RecordError(f"record has {n} decisions, {expect_len} expected (truncated?)")
+    if n == 0:
+        raise RecordError("empty record")
+    if not np.all(np.isfinite(b)):
+        raise RecordError("record holds non-numbers")
     band_bin = int(np.floor(band / fs * n))
     if band_bin < 2 * DC_BINS + 2 * SIGNAL_HALF_WIDTH + 3:
-        raise RecordError(f"record of {n} decisions is too short for a {band:g} Hz band")
+        raise RecordError(f"record of {n} samples is too short for a {band:g} Hz band")
     # the tone's lobe must clear the DC lobe and the bins that fill it (0..2 DC_BINS - 1)
     lo_ok, hi_ok = 2 * DC_BINS + SIGNAL_HALF_WIDTH, band_bin - SIGNAL_HALF_WIDTH - 1
     if not lo_ok <= tone_bin <= hi_ok:
@@ -73,8 +90,13 @@ def inband_powers(record, fs: float, band: float, tone_bin: int,
     w = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(n) / n)    # periodic Hann: sum(w^2) = 3 n / 8
     spec = np.abs(np.fft.rfft((b - b.mean()) * w)) ** 2
     inband = spec[:band_bin + 1].copy()
+    if response is not None:
+        gain = np.array([float(response(k * fs / n)) for k in range(band_bin + 1)])
+        if not np.all(np.isfinite(gain)) or np.any(gain == 0):
+            raise RecordError("the response to divide out is zero or not a number in band")
+        inband /= gain ** 2
     sig_lo, sig_hi = tone_bin - SIGNAL_HALF_WIDTH, tone_bin + SIGNAL_HALF_WIDTH
-    signal = spec[sig_lo:sig_hi + 1].sum()
+    signal = inband[sig_lo:sig_hi + 1].sum()
     peak_bin = DC_BINS + int(np.argmax(inband[DC_BINS:]))
     if not sig_lo <= peak_bin <= sig_hi:
         raise RecordError(f"largest in-band line is at bin {peak_bin}, not at the tone (bin {tone_bin})")

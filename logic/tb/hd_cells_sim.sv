@@ -1,5 +1,5 @@
 // hd_cells_sim: timed behavioural stand-ins, for Verilator only, of the sky130_fd_sc_hd cells that
-// logic/sdm_logic.sv instantiates. The kit's own Verilog models (libs.ref/sky130_fd_sc_hd/verilog)
+// logic/sdm_logic.sv and logic/cic_iq.sv instantiate. The kit's own Verilog models (libs.ref/sky130_fd_sc_hd/verilog)
 // are built on UDP primitives, which Verilator does not take, and their specify delays are all 0;
 // the Icarus reset test (logic/tb/logic_reset_tb.sv) uses the kit's models themselves.
 //
@@ -84,4 +84,21 @@ module sky130_fd_sc_hd__inv_4 (input logic A, output logic Y);
     logic a;
     hd_sim_delay #(.T_RISE(0.118), .T_FALL(0.216)) d (.in(A), .out(a));
     assign Y = !a;
+endmodule
+
+// The decimator's word clock (logic/cic_iq.sv). Its benches check words a clock cycle at a time,
+// not delays, so these carry a nominal 0.1 ns.
+module sky130_fd_sc_hd__clkinv_1 (input logic A, output logic Y);
+    logic a;
+    hd_sim_delay #(.T_RISE(0.1), .T_FALL(0.1)) d (.in(A), .out(a));
+    assign Y = !a;
+endmodule
+
+// latch transparent while CLK is low, GCLK = CLK & latch
+module sky130_fd_sc_hd__dlclkp_1 (input logic CLK, input logic GATE, output logic GCLK);
+    logic enable, gclk;
+    always_latch
+        if (!CLK) enable = GATE;
+    assign gclk = CLK & enable;
+    hd_sim_delay #(.T_RISE(0.1), .T_FALL(0.1)) d (.in(gclk), .out(GCLK));
 endmodule

@@ -155,3 +155,56 @@ limits the estimate to about 80 dB (two channels with equal parameters read 75 t
 figure bounds the mismatch rather than resolving it. The clock skew between the channels is
 not modelled: both generators run from one clk net, and about 0.5 ns of skew would be needed to
 bring the image rejection at 200 kHz down to 70 dB.
+
+## The decimator pair
+
+`logic/cic_iq.sv` turns the pair's bitstreams into words for the receiver's own filter. Each
+channel (`logic/cic.sv`) is a sinc³ decimator by 4 in the Hogenauer form: three integrators at
+6.4 MHz, three combs with a differential delay of 1 at 1.6 MHz. The bitstream enters as ±1, so
+every register needs 2 + 3·log2 4 = 8 bits. The registers wrap, and the combs take the wrapped
+sums apart exactly because a word never leaves −64 to +64 LSB (−1 to +1 FS, all ones give +64).
+
+Decimating by 4 rather than 8 was a review finding (design review P2). By 8, the loop's noise
+near 600 kHz, about 30 dB above its in-band average, folds into the band through only 31 dB of
+sinc³ attenuation, and the words lose 1 dB once the droop is divided out as the receiver's
+filter will do. By 4, the nearest aliasing band (1.4 MHz) is attenuated by 49 dB and the droop
+at 200 kHz is −0.63 dB.
+
+| pin | direction | function |
+|---|---|---|
+| clk | in | 6.4 MHz, the modulators' clock |
+| rst_n | in | active low, asynchronous |
+| dout_i, dout_q | in | bitstreams, sampled on clk's rise |
+| word_i[7:0], word_q[7:0] | out | two's complement words, change on clk's fall |
+| valid | out | high for one clk cycle, read with the words on the rise that ends it |
+
+Timing against clk:
+
+- dout moves 81.2 to 82.6 ns after clk's rise at the modulator's pin over the four corners
+  (`benches/phases.sp`, `make design`), so the integrators sample it with about 74 ns of setup
+  and 81 ns of hold. The flow's constraints take 76 to 88 ns to leave room for the clock wire
+  between the channels and the decimators.
+- One 2-bit counter runs both channels. In the cycle where it reads 3, the kit's latch-based
+  clock gate (dlclkp) passes one pulse of the inverted clock, so the combs and the word
+  registers load on clk's fall, half a cycle after the last integrator has moved. No hold path
+  crosses the gate's insertion delay, and a zero-delay simulation of the routed netlist has no
+  race between the two clocks.
+- valid rises on the next clk rise and falls one cycle later. The receiver reads the words on
+  the rise that ends the valid cycle, 1.5 cycles after they changed, and they hold for four
+  cycles.
+- The word read with valid at integrating rise e (e = 5, 9, 13 and so on, counted from the first
+  integrating rise) is Σ h[j]·x[e−4−j] with h = 1 3 6 10 12 12 10 6 3 1, where x[n] is the
+  decision sampled at rise n and x is 0 before the first. The newest decision in a word is four
+  clocks old when it is read, and the filter's group delay adds 4.5 decisions.
+
+rst_n clears every register through a two-flop synchroniser, which is cleared at once and
+released on clk's rise. Both channels therefore start on the same clock, and the synchroniser
+only drops decisions of the start-up. The first decision integrated is the one sampled on the
+third clk rise after rst_n rises. Under reset the words are 0 and valid is low, whether the
+clock runs or not.
+
+The combs and words are clocked at 1.6 MHz to meet the power budget (design review P4). The
+kit's dfrtp costs about 0.3 µW at 6.4 MHz from its clock pin alone. The pair holds 48
+integrator flops and 5 control flops at 6.4 MHz, and 64 comb and word flops behind the clock
+gate.
+

@@ -309,3 +309,32 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     the cold corners, and ends after it. Not mended: nothing in the pair's netlist is spare, and
     the +0.25 FS record must stay on the single channel; the run-time row in signoff/pending
     gives the figures. Runs: dc at tt (before entry 50's fix), the window reruns, dc at ff_cold.
+
+## The decimator pair
+
+52. **The decimator pair draws more than the plan's 40 µW** (review P4). The first flow run
+    built its clock tree from clkbuf_16, and its clock group alone read 52.7 µW at the fast
+    corner with the flow's default activity (130 µW in all, the gated word clock counted at the
+    full rate). With clkbuf_4 (22.6 µW there), the routed pair read 52.7 µW at tt with the
+    activity of its own replay over 4096 clocks of the sine record. Its parts at tt: the 48
+    integrator flops at 6.4 MHz 17.7 µW (their clock pins alone about 12.5 µW), the 64 comb and
+    word flops 5.8 µW, the five control flops 1.7 µW, the clock network 13.0 µW and the adders
+    and subtractors 14.5 µW. The plan had counted 0.3 µW a flop for the 48 and left the rest to
+    data, combs and tree. Three changes, each measured on a whole flow run:
+    - the tree from clkbuf_4 instead of clkbuf_16 (above);
+    - no insertion-delay balancing between the two clock domains, and clkbuf_2: 18 buffers
+      instead of 30, the clock network 13.0 → 7.6 µW, 47.3 µW in all. The domains meet only
+      across half a cycle, so the balancing bought nothing;
+    - acc3 gated into the combs only in the cycle that clocks a word: 44.9 µW.
+    Tried and not kept: a denser 100 µm die (45.0 µW) and the flow's area script for ABC
+    (46.9 µW). Still missed by 4.9 µW and listed in signoff/pending. The three 8-bit integrators
+    a channel at 6.4 MHz, which the ±1 input and the Hogenauer form fix, cost 17.7 µW before any
+    adder or tree. Runs: flow/cic.py and the replay's power at tt on each variant.
+53. **The gate-level check read every cycle as a mismatch** (bench cic_flow). Icarus 13 gives 1
+    for `$isunknown` of a concatenation of nets even when every bit is known. Fix: the replay
+    finds x and z with the reduction `(^{valid, word_i, word_q}) === 1'bx`; one planted wrong
+    word and one wrong valid in a copy of the trace read 2 mismatches.
+54. **A relative work folder put a flow run under FLOW_HOME.** The flow runs make in the kit's
+    flow folder, so a relative WORK_HOME landed there, and the run's own reports were missing
+    where the script looked. The script failed as it should, and the stray folder was removed.
+    Fix: flow/orfs.py makes the work folder absolute.
