@@ -37,7 +37,7 @@ CONDITIONS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, -40 C", "ss_hot": 
 # benches whose figures come from no SPICE netlist of the cells (their run records no cells)
 NOT_SPICE = {"logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RTL (Icarus, kit cell models)",
              "cic_tb": "RTL (Verilator, around two models)", "cic_reset": "RTL (Icarus, kit cell models)",
-             "cic_flow": "routed decimator pair (OpenROAD, slow and fast Liberty)"}
+             "cic_flow": "routed decimator pair (OpenROAD)"}
 FOOT = {
     "comp_offset": "sigma of 20 mismatch samples at tt",
     "int1_area": "the int1_caps array; the abutted top with ota1 and bias is 184.4 x 118.0 um",
@@ -242,7 +242,8 @@ def decimator_section(build: Path, run: str) -> list[str]:
                  ["bit_sndr_i_db", "word_sndr_i_db", "bit_sndr_q_db", "word_sndr_q_db",
                   "droop_32k_db", "droop_100k_db", "droop_200k_db"])
     fl = printed(spec / "cic_flow" / "tt" / "command.log",
-                 ["area_um2", "die_area_um2", "power_uw", "setup_slack_ns", "hold_slack_ns", "gate_mismatches"])
+                 ["area_um2", "die_area_um2", "power_tt_uw", "power_uw", "setup_slack_ns",
+                  "hold_slack_ns", "gate_mismatches"])
     return [
         "## The decimator pair (logic/cic_iq.sv)", "",
         "Two sinc3 decimators by 4 (Hogenauer form, differential delay 1) turn dout_i and dout_q "
@@ -271,7 +272,9 @@ def decimator_section(build: Path, run: str) -> list[str]:
         f"with the droop divided out | I {tb['bit_sndr_i_db']:.2f} and {tb['word_sndr_i_db']:.2f} dB, "
         f"Q {tb['bit_sndr_q_db']:.2f} and {tb['word_sndr_q_db']:.2f} dB | model and RTL (cic_tb) |",
         f"| cell area of the pair (die) | {fl['area_um2']:.0f} um2 ({fl['die_area_um2']:.0f} um2) | routed logic (cic_flow) |",
-        f"| power of the pair, the flow's estimate | {fl['power_uw']:.1f} uW | routed logic (cic_flow) |",
+        f"| power of the pair at tt, 1.8 V, with the activity of 4096 clocks of the tone record | "
+        f"{fl['power_tt_uw']:.1f} uW (the flow's own estimate with its default activity, worse "
+        f"corner: {fl['power_uw']:.1f} uW) | routed logic (cic_flow, OpenSTA) |",
         f"| worst setup / hold slack, slow and fast Liberty, 5 % derate | {fl['setup_slack_ns']:.2f} / "
         f"{fl['hold_slack_ns']:.2f} ns | routed logic (cic_flow) |",
         f"| routed netlist against the RTL in Icarus, cycles whose words or valid differ | "

@@ -111,11 +111,11 @@ figures, extracted where the first integrator is drawn.
    * - P1
      - a first integrator one bit short escapes the planted-fault patterns
      - sinc³ by 4 with 8-bit registers; ``cic_tb`` checks every word against a direct convolution with the impulse response, every integrator against its running sum modulo 2⁸, and runs 320 equal decisions (all ones, all zeros) from reset and after one opposite bit, after 0 to 3 alternating bits, so that a run starts at every decimation phase; the planted fault ``cic_short_integrator`` makes the first integrator 7 bits
-     - RTL, ``signoff sim`` of ``cic_tb`` on the fault's patch: the register check fails from decision 131 of the dc record; the words fail in the dc record and in 8 of the 16 directed runs, exactly one of the two runs (from reset, after one opposite bit) at each of the four starting phases; the sine record's first integrator stays within ±63 and catches nothing. The fault is caught at every phase
+     - RTL, the fault's run in the CI run of e96077a (``failures = 9320``): the register check fails from decision 131 of the dc record; the words fail in the dc record and in 8 of the 16 directed runs, exactly one of the two runs (from reset, after one opposite bit) at each of the four starting phases; the sine record's first integrator stays within ±63 and catches nothing. The fault is caught at every phase
    * - P2
      - decimating by 8 loses 1 dB once the droop is taken out
      - sinc³ by 4 to 1.6 MS/s; ``cic_tb`` prints the words' SNDR with the droop divided out beside the bitstream's on the same −2.5 dBFS record (``sdm/cic.py``, tested in ``tests/test_cic.py``)
-     - model (ideal loop) and RTL, ``signoff sim`` of ``cic_tb``: bitstream 46.38 and 46.45 dB, words 46.26 and 46.36 dB (I and Q), a loss of 0.09 to 0.12 dB against the plan's 0.05 dB; droop −0.02, −0.16 and −0.63 dB at 32, 100 and 200 kHz
+     - model (ideal loop) and RTL, ``cic_tb`` in the CI run of e96077a: bitstream 46.38 and 46.45 dB, words 46.26 and 46.36 dB (I and Q), a loss of 0.09 to 0.12 dB against the plan's 0.05 dB; droop −0.02, −0.16 and −0.63 dB at 32, 100 and 200 kHz
    * - P3
      - the run-time budget was broken and the pair's bench uncosted
      - the dc bench's ±0.5 FS records are one transient of the pair from one reset (``benches/dc_iq.sp``, I at +0.5 FS, Q at −0.5 FS), its +0.25 FS record the single channel's; every command bench (dc, sine, model, iq) runs its simulations one after another (``sdm/decks.py`` run_all, ``tests/test_decks.py``); dc prints ngspice's counts a clock for the single channel and for the pair; the README gives CI's minutes and the run folders' times
@@ -123,7 +123,7 @@ figures, extracted where the first integrator is drawn.
    * - P4
      - the decimator's power budget was below its flops' clock power
      - by 4 with 8-bit registers: 48 integrator flops at 6.4 MHz; the combs and words on a gated clock at 1.6 MHz (the kit's dlclkp on the inverted clock); ``flow/cic.py`` prints the flow's own estimate and OpenSTA's power at tt with the activity of the routed netlist's replay; project row ``cic_power`` (≤ 40 µW)
-     - routed logic, ``signoff sim`` of ``cic_flow``: 44.9 µW at tt after three attempts (52.7, 47.3, 44.9 µW; failure notes, entry 52), the flow's default-activity estimate 97.6 µW at its fast corner; missed and listed in signoff/pending
+     - routed logic, ``cic_flow`` in the CI run of e96077a: 44.9 µW at tt after three attempts (52.7, 47.3, 44.9 µW; failure notes, entry 52), the flow's default-activity estimate 97.6 µW at its fast corner; missed and listed in signoff/pending
    * - P5
      - the pair's Φ1 skew figure could not fail
      - dropped, no row: both generators take clk through their own wire (the kit's met3, 9 Ω and 20 fF each) from one pin; the model's matching takes no skew; the design notes give the 0.5 ns that would bring the image rejection to 70 dB

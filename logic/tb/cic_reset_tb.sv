@@ -1,12 +1,4 @@
-// cic_reset_tb: Icarus test of the decimator pair (logic/cic_iq.sv) with the kit's hd cell models
-// for its word clock's cells. rst_n is low from time 0 while clk is held, first low and then high,
-// so that only the reset can make the outputs known; then rst_n rises with clk still held, clk
-// starts, and rst_n is asserted once more while the words move and released again.
-//
-// unknown_outputs counts one for every check of an output that reads x or z, and one for every
-// check that reads a known value other than the expected one: under reset word_i = word_q = 0
-// and valid = 0; after a release valid is 0 until the fifth integrating rise and then high at
-// every fourth rise (the words are only checked to be known there).
+// cic_reset_tb: Icarus reset test of the decimator pair with the kit's cell models.
 `timescale 1ns / 1ps
 
 module cic_reset_tb;
@@ -20,6 +12,7 @@ module cic_reset_tb;
     cic_iq dut (.clk(clk), .rst_n(rst_n), .dout_i(dout_i), .dout_q(dout_q),
                 .word_i(word_i), .word_q(word_q), .valid(valid));
 
+    // unknown counts every check that reads x or z, or a known value other than the expected
     task automatic check_reset(input string where);
         checks++;
         if (valid !== 1'b0) begin
@@ -68,7 +61,8 @@ module cic_reset_tb;
         dout_i = 1'b1;
         dout_q = 1'b0;
 
-        // clock held low, then high, under reset
+        // rst_n low from time 0 with the clock held, so that only the reset can make the
+        // outputs known: first low, then high
         #5.0 check_reset("clk held low");
         #495.0 check_reset("clk held low");
         clk = 1'b1;

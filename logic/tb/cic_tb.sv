@@ -1,29 +1,4 @@
-// cic_tb: self-checking Verilator bench of the decimator pair (logic/cic_iq.sv) around two loop
-// models (model/sdm_model.sv), one a channel, with the parameters of +params=FILE.
-//
-// Records, each from a reset of both the decimators and the models:
-//   sine       I and Q a -2.5 dBFS tone at bin 331 of 65536, Q a quarter period behind (65536
-//              decisions integrated)
-//   dc         I at +0.5 FS, Q at -0.37 FS (4096)
-//   overload   I a 1.4 FS tone at bin 5 of 4096, Q at -1.2 FS: runs of equal decisions that wrap
-//              every register (4096)
-//   directed   the bench's own bits on both channels: 320 equal decisions (all ones, all zeros),
-//              each from reset and after one opposite bit, after 0 to 3 alternating bits, so that
-//              the run starts at every decimation phase (I the pattern, Q its complement)
-//
-// At every clk rise, from the values just before it:
-//   words     word_i and word_q equal the direct convolution of the decisions integrated so far
-//             with the sinc3 impulse response H (zero before the first), the newest decision being
-//             the one integrated four rises earlier; 0 under reset and before the first word
-//   valid     high exactly at the 5th, 9th, 13th ... rise after the first integrating rise, the
-//             one read with a new word; low under reset
-//   registers each integrator equals its running sum modulo 2^8
-//   coverage  words checked in every record, full-scale words of both signs in both channels
-// The first integrating rise is the third clk rise after rst_n rises (two synchroniser flops).
-// It prints `failures = N` when the run reached its end, and for the sine record writes the
-// integrated decisions (+bits=FILE) and the words (+words=FILE), for the SNDR of both. +trace=FILE
-// writes, at every clk rise, the values just before it: rst_n dout_i dout_q valid word_i word_q
-// (rst_n set 40 ns and the douts 83 ns after the previous rise; rst_n low from time 0).
+// cic_tb: self-checking Verilator bench of the decimator pair around two loop models.
 `timescale 1ns / 1ps
 
 // the checker keeps its running sums and counts in blocking assignments
@@ -85,6 +60,11 @@ module cic_tb;
     end
 
     // ---- checker
+    // At every clk rise, from the values just before it: both words against the direct
+    // convolution of the decisions integrated so far with H (0 before the first), the newest
+    // being the one integrated four rises earlier; valid high exactly at the 5th, 9th, 13th ...
+    // integrating rise; every integrator against its running sum modulo 2^8. The first
+    // integrating rise is the third clk rise after rst_n rises (two synchroniser flops).
     int count;                          // clk rises since rst_n rose, 0 under reset
     int xh_i [], xh_q [];               // decisions integrated, as +1 / -1, from index 1
     int s1_i, s2_i, s3_i, s1_q, s2_q, s3_q;   // the integrators' running sums
@@ -182,6 +162,11 @@ module cic_tb;
     end
 
     // ---- stimulus
+    // Records, each from a reset of the decimators and the models: a -2.5 dBFS tone on both
+    // channels (Q a quarter period behind), DC at +0.5 and -0.37 FS, an overload (a 1.4 FS tone
+    // on I, -1.2 FS on Q) whose runs of equal decisions wrap every register, and directed runs
+    // of the bench's own bits: 320 equal decisions from reset and after one opposite bit, after
+    // 0 to 3 alternating bits, so that a run starts at every decimation phase.
     real amp_i, amp_q, ph_q, dc_q;
     int  bin_i, n_rec;
     bit  sine_i, sine_q;
@@ -242,6 +227,9 @@ module cic_tb;
             $display("cic_tb: %s: %0d wrong words", name, rec_fails);
     endtask
 
+    // +bits and +words: the tone record's integrated decisions and its words, for their SNDR.
+    // +trace: at every clk rise the values just before it, rst_n dout_i dout_q valid word_i
+    // word_q (rst_n set 40 ns and the douts 83 ns after the previous rise, rst_n low from 0).
     initial begin
         string path;
         fd_bits = 0;

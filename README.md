@@ -17,10 +17,11 @@ logic are still schematics (the logic from the kit's hd cells with estimated jun
 real-number model takes its parameters from block decks at each corner, is held against the
 transistors state by state, carries the SNDR rows and gives the pair's I/Q matching. The logic
 has synthesisable RTL, a self-checking bench, a reset test and a pass through the kit's OpenROAD
-flow. In the CI run below, signoff/int1.toml ends in `SIGNOFF PASS` and signoff/sdm.toml in
-`SIGNOFF OPEN`: every row of the specification and every project row is met at every corner,
-and `signoff/pending` holds the decimator's five rows (not built yet), CI's run-time aim and one
-crossing.
+flow, and so has the CIC decimator pair that turns the two bitstreams into 8-bit words at
+1.6 MS/s. In the CI run below, signoff/int1.toml ends in `SIGNOFF PASS` and signoff/sdm.toml in
+`SIGNOFF OPEN`: every row of the specification is met at every corner, and `signoff/pending`
+holds the decimator pair's power against the plan's budget (a project row), CI's run-time aim
+and one crossing.
 
 ## Block diagram
 
@@ -40,7 +41,8 @@ on a v2 that is held and settled. One block a file in `netlist/` (bias, ota1, in
 int2_caps, dac, comp, logic; the wrappers int1, int2, the top sdm and the pair sdm_iq only
 connect them); the drawn core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
 product's measurement scripts are in `sdm/`; the error budget is `budget/budget.py`; the
-real-number model is in `model/`, the logic's RTL and benches in `logic/`, its flow in `flow/`.
+real-number model is in `model/`, the logic's and the decimator pair's RTL and benches in
+`logic/`, their flows in `flow/` (`run.py` and `cic.py`).
 
 The I/Q pair (`netlist/sdm_iq.spice`) places two whole channels; only the supply, clock, reset,
 references and vcm are shared, each over an estimated 200 µm wire:
@@ -49,14 +51,23 @@ references and vcm are shared, each over an estimated 200 µm wire:
     xqp,xqn ──►[ sdm (Q): its own bias, logic, DACs ]── dout_q, y_q
     clk, rst_n, vrefp, vrefn, vcm, vdd, vss shared; ibias_i and ibias_q, 10 µA each
 
+The decimator pair (`logic/cic_iq.sv`, two `logic/cic.sv`) takes both bitstreams on clk's rise
+and gives one word a channel every four clocks, flagged by one valid pulse:
+
+    dout_i ─►[ cic (I): 3 integrators at 6.4 MHz ─► 3 combs at 1.6 MHz ]── word_i[7:0] ─┐
+    dout_q ─►[ cic (Q): 3 integrators at 6.4 MHz ─► 3 combs at 1.6 MHz ]── word_q[7:0] ─┴─► valid
+    clk, rst_n ─►[ two-flop reset synchroniser, divide-by-4 counter, gated word clock at clk's fall ]
+
+    word = Σ h[j] x[n-j], h = 1 3 6 10 12 12 10 6 3 1 (sinc³ by 4), −64…+64 LSB for −1…+1 FS
+
 ## Results
 
-Figures from `signoff run` in the CI run of commit 41beb92 (`bash .ci/run` on a clean clone with
+Figures from `signoff run` in the CI run of commit e96077a (`bash .ci/run` on a clean clone with
 an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
-change documents, the datasheet generator's source column, the pending list, and the three
-benches' printing of ngspice's counts into one helper with the same output). Its last lines: `SIGNOFF PASS int1: 6 passed; not
+change documents and comments only). Its last lines: `SIGNOFF PASS int1: 6 passed; not
 applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm (not signed off): 2 passed; open: spec;
-not applicable: ...` (exit 0). Only a `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+not applicable: ...` (exit 0), the five planted faults caught. Every figure of the rows that
+were there before is the same as in the CI run of 41beb92 (values.csv equal). Only a `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
 every failure stands in `signoff/pending`. `doc/datasheet.md` holds every row at every corner
 from the same run. Sources: **model**, the real-number model with its parameters from block
 decks at that corner; **whole modulator, int1 extracted**, a transistor bench of the whole
@@ -93,10 +104,19 @@ logic are schematics; **extracted**, every cell of the bench extracted; **schema
 | routing and antenna violations (flow) | 0 | routed logic | 0 | | | |
 | worst setup / hold slack, slow and fast Liberty, 5 % derate (flow) | ≥ 0 ns | routed logic | 2.881 / 69.418 | | | |
 | least phase gap of the routed generator at ff_cold, real loads (flow, project row) | ≥ 1.5 ns | routed logic, int1 extracted | 1.788 | | | |
+| decimator pair bench failures: words against the direct convolution, valid, integrators against their running sums (cic_tb, around two models) | 0 | RTL | 0 (runs once) | | | |
+| decimators' SNDR, −2.5 dBFS tone, 65536 decisions of the ideal loop: bitstream → words with the droop divided out, I and Q (cic_tb, printed) | reported | model and RTL | 46.38 → 46.26, 46.45 → 46.36 dB | | | |
+| decimator pair: unknown or wrong outputs under reset (cic_reset, Icarus) | 0 | RTL | 0 (runs once) | | | |
+| decimator pair: routing and antenna violations (cic_flow) | 0 | routed logic | 0 | | | |
+| decimator pair: worst setup / hold slack, slow and fast Liberty, 5 % derate (cic_flow) | ≥ 0 ns | routed logic | 63.786 / 0.162 | | | |
+| routed decimator pair against the RTL on cic_tb's stimulus, clocks that differ (cic_flow, project row) | 0 | routed logic | 0 of 79280 | | | |
+| decimator pair's power at tt, activity of its own replay over 4096 clocks (cic_flow, project row) | ≤ 40 µW | routed logic | 44.9 (missed; the flow's default-activity estimate 97.6 at its fast corner) | | | |
+| decimator pair's cell area (cic_flow, printed) | reported | routed logic | 5748 µm² in a 120 µm square die | | | |
 
-Open (`signoff/pending`, each with its figure and reason): the decimator's five rows, not built
-yet; CI's run time against its 30-minute aim; and the crossing sf −40 C 1.7 V, where one
-non-overlap gap reads 4.013 ns against the plan's 4 ns (failure notes, entry 49).
+Open (`signoff/pending`, each with its figure and reason): the decimator pair's power, 44.9 µW
+against the plan's 40 µW after three recorded attempts (failure notes, entry 52); CI's run time
+against its 30-minute aim; and the crossing sf −40 C 1.7 V, where one non-overlap gap reads
+4.013 ns against the plan's 4 ns (failure notes, entry 49).
 
 The pair's crosstalk is a long record and runs outside CI (`make crosstalk`, the pair on
 transistors at tt with int1 extracted, on the circuit and decks of commit ea1ab49): with a
@@ -127,23 +147,24 @@ block runs, the comparator's offset from mismatch draw seed 1; plotted by `doc/d
 generated file). The peak-SNDR rows rest on it: 46.12 dB at tt, 46.16 dB at ss_cold, 45.88 dB at
 ss_hot and 46.08 dB at ff_cold, each at −2.5 dBFS: 0.88 dB over the 45 dB row at its worst.
 
-Run time: the CI run above took 50.9 minutes of wall time and 273.6 CPU minutes on 8 cores
+Run time: the CI run above took 57.4 minutes of wall time and 291.4 CPU minutes on 8 cores
 (`/usr/bin/time`: real, and user plus system), with nothing else running. The sine record at tt
-(1092 clocks in one ngspice thread, after its block decks) ran from minute 1.5 to 46.0; the dc
-bench's runs ended at 46.1 (tt), 44.8 (ss_cold), 39.5 (ss_hot) and 47.1 (ff_cold) minutes, so
-two of them ended up to 1.1 minutes after the record, and the planted faults took 3.2 minutes
-after that. ngspice's own counts a clock: the sine record 1607 Newton iterations and 383 time
-points (2.45 s of CPU); one channel in dc 1377 to 1707 iterations and 327 to 393 time points
-(2.29 to 2.57 s); the pair 1425 to 1733 and 340 to 397 (6.19 to 7.61 s). The charge tolerance
-that keeps the logic's flops right (failure notes, entry 50) costs about 2.9 times the time
-points a clock, and the pair costs nearly three channels (entry 51), so the dc bench at a
-corner costs about as much as the sine record. The CI run of 85fe9a9, with the same figures
-(values.csv equal) and the sine bench's block decks after its record, took 41.4 minutes and
-214.7 CPU minutes on a less loaded host (2.01 s a clock for the sine record); there the record
-ended at 36.5 minutes and the dc bench at ff_cold 0.7 minutes after it. The seconds depend on
-the host's load; the counts do not. The aim of 30 minutes and 200 CPU minutes is missed and
-listed in `signoff/pending`. `make demo` takes 10 minutes on 3 cores; `doc/verification.md`
-gives each bench's share.
+(1092 clocks in one ngspice thread, after its block decks) ended at minute 50.6; the dc bench's
+runs ended at 47.8 (tt), 47.4 (ss_cold), 41.1 (ss_hot) and 51.1 (ff_cold) minutes, so the one at
+ff_cold ended 0.5 minutes after the record, and the planted faults took 6.3 minutes after that
+(cd_uncrossed's model runs all of it; the decimator's fault 0.2 minutes). The decimator pair's
+benches ran beside the others from minute 12.3: cic_tb and cic_reset in 0.2 minutes, cic_flow in
+2.2. ngspice's own counts a clock: the sine record 1607 Newton iterations and 383 time points
+(2.67 s of CPU); one channel in dc 1377 to 1707 iterations and 327 to 393 time points (2.22 to
+3.01 s); the pair 1425 to 1733 and 340 to 397 (6.46 to 7.88 s). The charge tolerance that keeps
+the logic's flops right (failure notes, entry 50) costs about 2.9 times the time points a clock,
+and the pair costs nearly three channels (entry 51), so the dc bench at a corner costs about as
+much as the sine record. Earlier CI runs with the same counts: 41beb92, 50.9 minutes and 273.6
+CPU minutes (the sine record 2.45 s a clock, dc at tt and ff_cold 0.1 and 1.1 minutes after the
+record); 85fe9a9, 41.4 minutes and 214.7 CPU minutes on a less loaded host (2.01 s a clock, dc at
+ff_cold 0.7 minutes after the record). The seconds depend on the host's load; the counts do not.
+The aim of 30 minutes and 200 CPU minutes is missed and listed in `signoff/pending`. `make demo`
+takes 10 minutes on 3 cores; `doc/verification.md` gives each bench's share.
 
 ### Run-time changes, before and after
 
@@ -183,7 +204,7 @@ Wall times on this 8-core machine:
 |---|---|---|
 | `make setup` | the Python packages that the scripts and tests import | under a minute |
 | `make demo` | the main job (above) | 10 minutes (3 cores) |
-| `make check` | the tests (above); what `.ci/run` calls | 41 to 51 minutes on 8 cores (CI runs above) |
+| `make check` | the tests (above); what `.ci/run` calls | 41 to 57 minutes on 8 cores (CI runs above) |
 | `make test` | unit tests of the scripts, the model and the logic | 25 seconds |
 | `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 20 s, ota1_ac 5 s, gres 45 s, startup 3 min, iq 4 min, model 7 min, dc 26 to 29 min, sine 32 min |
 | `make sine-long` | the 4096-decision sine record at tt beside the model | 3 hours, measured before the charge tolerance of failure note 50, which makes a clock about 1.9 times dearer |
@@ -193,13 +214,15 @@ Wall times on this 8-core machine:
 | `make layout`, `make layout-png` | the drawn core's GDS; its pictures | seconds |
 | `make model` | the real-number model's binary (Verilator) | 15 seconds |
 | `make flow` | the logic through the kit's OpenROAD flow | 5 minutes |
+| `make cic-bench` | the decimator pair's Verilator bench and Icarus reset test | 15 seconds |
+| `make cic-flow` | the decimator pair through the kit's OpenROAD flow, its routed netlist against the RTL and its power at tt | 2 minutes |
 | `make budget` | the error budget, doc/budget.md (model arithmetic) | 6 minutes on 5 cores |
 | `make datasheet RUN="..." XTALK_RUN="..."` | doc/datasheet.md from the last whole signoff run and the last `make crosstalk` | seconds |
 | `make hd-cells` | netlist/hd_cells.spice from the kit's cells | seconds |
 | `make help` | every target with its time | |
 
 The benches: signoff/sdm.toml lists gres, ota1_dc, ota1_ac, ota1_settle, ota2_ac, comp, startup,
-sine, dc, model, logic_tb, logic_reset, flow and iq; benches/design.toml ron, phases and ota2_dc;
+sine, dc, model, logic_tb, logic_reset, flow, iq, cic_tb, cic_reset and cic_flow; benches/design.toml ron, phases and ota2_dc;
 benches/crossings.toml the crossings' benches; benches/long.toml sine_long and crosstalk;
 benches/demo.toml demo. The decks capunit, ota1_noise, ota2_noise and ota2_settle are the model's
 block decks and run inside `make sim BENCH=model`; dc.sp, dc_iq.sp (the pair), sine.sp and
@@ -218,18 +241,18 @@ simulations one after another, since signoff counts it as one core.
   plots).
 - KLayout's Python module in `$PYTHON_EXE` (the layout script and its pictures); Magic and netgen,
   which signoff runs for DRC, LVS and extraction.
-- Verilator 5 (the model and the logic bench; a C++ compiler with coroutines), Icarus Verilog 12
-  or later (the reset test), and OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD
-  (the logic's flow).
+- Verilator 5 (the model and the logic benches; a C++ compiler with coroutines), Icarus Verilog
+  12 or later (the reset tests and the replay of the routed decimator), and
+  OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD (the flows).
 
 ## Documents
 
 - `doc/datasheet.md`: pins, conditions, every row at every corner with its source (read from each
   bench's own run record) and the run that made it, the model's parameters and the main plots
-  and the I/Q pair's section (generated by `make datasheet` from a whole signoff run and a
-  `make crosstalk` run).
+  and the sections of the I/Q pair and the decimator pair (generated by `make datasheet` from a
+  whole signoff run and a `make crosstalk` run).
 - `doc/design.md`: design notes: the drawn first integrator and the couplings onto its summing
-  nodes, the model, the logic and its flow, the I/Q pair.
+  nodes, the model, the logic and its flow, the I/Q pair, the decimator pair.
 - `doc/verification.md`: where each figure comes from, the model against the transistors, and
   where CI's time goes, with the run-time studies.
 - `doc/crossings.md`: each block's shortest bench at the crossings of the corner ranges
@@ -237,8 +260,8 @@ simulations one after another, since signoff counts it as one core.
 - `doc/budget.md`: the error budget (generated by `make budget`; model arithmetic, not a
   circuit), with the 45 dB row's worst case and its margin at each corner.
 - `doc/design_review.rst`: the review table, one row a design-review finding (R1 to R10 of the
-  plan, F1 to F4 of the first cut, F5 to F11 of the drawn core, the model and the logic, P3, P5
-  and P6 of the plan for the Q channel) with its test or run and result, and the cases of the
-  second review of the plan.
+  plan, F1 to F4 of the first cut, F5 to F11 of the drawn core, the model and the logic, P1 to
+  P6 of the plan for the Q channel and the decimator) with its test or run and result, and the
+  cases of the second review of the plan.
 - `doc/failures.md`: each design failure met, with cause and fix.
 - `doc/img/`: the plots that the documents show (generated).

@@ -203,8 +203,19 @@ only drops decisions of the start-up. The first decision integrated is the one s
 third clk rise after rst_n rises. Under reset the words are 0 and valid is low, whether the
 clock runs or not.
 
-The combs and words are clocked at 1.6 MHz to meet the power budget (design review P4). The
-kit's dfrtp costs about 0.3 µW at 6.4 MHz from its clock pin alone. The pair holds 48
+The combs and words are clocked at 1.6 MHz for the power budget (design review P4). The kit's
+dfrtp costs about 0.26 µW at 6.4 MHz from its clock pin alone at tt. The pair holds 48
 integrator flops and 5 control flops at 6.4 MHz, and 64 comb and word flops behind the clock
-gate.
+gate. acc3 reaches the combs through an AND only in the cycle that clocks a word, so their
+subtractors stay still in the other three. The flow builds the clock tree from clkbuf_2
+without balancing the word clock's insertion delay against the integrators' clock, because
+the two domains meet only across half a cycle.
+
+`flow/cic.py` takes the pair through the kit's stock OpenROAD flow in a 120 µm square die. In
+the CI run of e96077a it read 5748 µm² of cells (0.0144 mm² of die
+against the plan's 0.03 mm²), setup slack 63.8 ns and hold slack 0.16 ns at the slow and fast
+Liberty with 5 % derate, and no routing violation. Its power at tt with the activity of the
+routed netlist's own replay is 44.9 µW: sequential 24.5, combinational 12.8 and clock 7.6 µW.
+That misses the plan's 40 µW (failure notes, entry 52). The flow's own estimate, 97.6 µW at its
+fast corner, assumes the default activity and counts the gated word clock at the full rate.
 

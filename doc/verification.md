@@ -75,6 +75,43 @@ part after 12 decisions, as in the 1024-decision record, so the pair are two rea
 same loop; over 4096 decisions the transistor loop is not worse than its model, and the model
 that carries the SNDR rows reads 2.3 dB lower on this record (failure notes, entry 43).
 
+## The decimator pair
+
+The decimators are checked against the filter's definition, not against a second model of
+their registers:
+
+- `cic_tb` (Verilator) drives the RTL from two copies of the loop model with ideal parameters,
+  one a channel, whose decisions move 83 ns after clk's rise as dout does. Its records are a
+  −2.5 dBFS tone on both channels (65536 decisions), DC at +0.5 and −0.37 FS (4096), an
+  overload of a 1.4 FS tone on I and −1.2 FS on Q (4096), and 16 directed runs of the bench's
+  own bits. At every clk rise it checks both words against the direct convolution of the
+  decisions integrated so far with h = 1 3 6 10 12 12 10 6 3 1, valid against the counter's
+  schedule, and every integrator against its running sum modulo 2⁸. It fails on too few words
+  checked or on no full-scale word of either sign in either channel.
+- `cic_reset` (Icarus, the kit's models of the clock gate and inverter) holds the clock low,
+  then high, from time 0 under reset, releases rst_n with the clock held, runs, asserts rst_n
+  while the words move and releases it again. It counts every unknown output and every wrong
+  value (words 0 and valid low under reset, valid on its schedule after a release).
+- `cic_flow` replays the routed netlist in Icarus on `cic_tb`'s own trace (79280 clocks, the
+  inputs applied at the same times) and compares valid and both words 1 ns before every clk
+  rise (row `cic_gate_words`). The replay also writes the activity of 4096 clocks of the tone
+  record, from which OpenSTA gives the pair's power at tt (row `cic_power`).
+
+The planted fault `cic_short_integrator` makes the first integrator 7 bits, the hard case of
+design review P1. Its run in the CI run of e96077a fails the register check from decision 131
+of the DC record. Its words are wrong in the DC record and in 8 of the 16 directed runs:
+at each of the four starting phases exactly one of the two runs (from reset, or after one
+opposite bit) reaches a word through a tap of odd weight. The tone record's first integrator
+stays within ±63 and shows nothing.
+
+The words' SNDR is taken on the tone record with the droop divided out of the words' spectrum
+(`sdm/cic.py`, bins and window as for the bitstream). On the ideal loop the words keep all but
+0.09 to 0.12 dB of the bitstream's SNDR, against the plan's 0.05 dB; `tests/test_cic.py` gives
+46.44 dB for the bitstream of `sdm/loop.py` and 46.34 dB for its words.
+
+Costs: `cic_tb` builds in about 10 s and runs in 0.2 s; `cic_reset` takes about 1 s; `cic_flow`
+takes about 2 minutes of wall time and 3 CPU minutes, two of them in the flow.
+
 ## Run time
 
 Every figure below is from a clean clone with an empty HOME on this 8-core machine, timed by
