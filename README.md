@@ -64,11 +64,12 @@ and gives one word a channel every four clocks, flagged by one valid pulse:
 
 Figures from `signoff run` in the CI run of commit e96077a (`bash .ci/run` on a clean clone with
 an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
-change documents and comments only). Its last lines: `SIGNOFF PASS int1: 6 passed; not
+change documents, the datasheet generator, the reason text of pending's run-time row and the
+decimator benches' comments). Its last lines: `SIGNOFF PASS int1: 6 passed; not
 applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm (not signed off): 2 passed; open: spec;
 not applicable: ...` (exit 0), the five planted faults caught. Every figure of the rows that
-were there before is the same as in the CI run of 41beb92 (values.csv equal). Only a `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-every failure stands in `signoff/pending`. `doc/datasheet.md` holds every row at every corner
+were there before is the same as in the CI run of 41beb92 (values.csv equal). Only a `SIGNOFF
+PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `doc/datasheet.md` holds every row at every corner
 from the same run. Sources: **model**, the real-number model with its parameters from block
 decks at that corner; **whole modulator, int1 extracted**, a transistor bench of the whole
 modulator (one channel, or the I/Q pair where the row says so) in which bias, ota1 and int1_caps
