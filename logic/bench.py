@@ -33,21 +33,24 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PARAMS = "tests/cases/model_ideal.params"     # the ideal loop, from the project's root
 
 BENCHES = {
-    # name: (tools, make target, command after the build, figure, sources)
+    # name: (tools, make target, command after the build, figure, sources, command after the
+    # simulation or None)
     "tb": (["make", "verilator"], "logic-tb-bin",
            lambda b: [os.path.join(b, "logic_tb"), "+params=" + PARAMS], "failures",
-           ["logic/sdm_logic.sv", "model/sdm_model.sv", PARAMS]),
+           ["logic/sdm_logic.sv", "model/sdm_model.sv", PARAMS], None),
     "reset": (["make", "iverilog", "vvp"], "logic-reset-bin",
               lambda b: ["vvp", "-n", os.path.join(b, "logic_reset.vvp")], "unknown_outputs",
-              ["logic/sdm_logic.sv"]),
+              ["logic/sdm_logic.sv"], None),
     "cic": (["make", "verilator"], "cic-tb-bin",
             lambda b: [os.path.join(b, "cic_tb"), "+params=" + PARAMS,
                        "+bits=" + os.path.join(b, "cic_bits.txt"),
                        "+words=" + os.path.join(b, "cic_words.txt")], "failures",
-            ["logic/cic.sv", "logic/cic_iq.sv", "model/sdm_model.sv", PARAMS]),
+            ["logic/cic.sv", "logic/cic_iq.sv", "model/sdm_model.sv", PARAMS],
+            lambda b: [sys.executable, "sdm/cic.py", os.path.join(b, "cic_bits.txt"),
+                       os.path.join(b, "cic_words.txt")]),
     "cic_reset": (["make", "iverilog", "vvp"], "cic-reset-bin",
                   lambda b: ["vvp", "-n", os.path.join(b, "cic_reset.vvp")], "unknown_outputs",
-                  ["logic/cic.sv", "logic/cic_iq.sv"]),
+                  ["logic/cic.sv", "logic/cic_iq.sv"], None),
 }
 
 
@@ -59,7 +62,7 @@ def die(msg: str) -> None:
 def main() -> None:
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
         die("usage: python3 logic/bench.py tb|reset|cic|cic_reset")
-    tools, target, command, figure, sources = BENCHES[sys.argv[1]]
+    tools, target, command, figure, sources, post = BENCHES[sys.argv[1]]
     for tool in tools:
         if shutil.which(tool) is None:
             die(f"{tool} is not on PATH; the bench can't run")
@@ -93,14 +96,12 @@ def main() -> None:
         die(f"the simulation did not print `{figure} = N` once; no figure")
 
     sys.stdout.write(ran.stdout)
-    if sys.argv[1] == "cic":
-        sndr = subprocess.run([sys.executable, "sdm/cic.py", os.path.join(build, "cic_bits.txt"),
-                               os.path.join(build, "cic_words.txt")],
-                              cwd=ROOT, capture_output=True, text=True)
-        if sndr.returncode != 0:
-            sys.stderr.write(sndr.stdout + sndr.stderr)
-            die("the sine record's SNDR could not be taken")
-        sys.stdout.write(sndr.stdout)
+    if post:
+        after = subprocess.run(post(build), cwd=ROOT, capture_output=True, text=True)
+        if after.returncode != 0:
+            sys.stderr.write(after.stdout + after.stderr)
+            die(f"{' '.join(post(build)[1:2])} failed after the simulation")
+        sys.stdout.write(after.stdout)
     print(f"logic/bench.py {sys.argv[1]}: build {t_build:.1f} s, simulation {t_run:.1f} s")
 
 

@@ -10,9 +10,6 @@ its reset; an RTL file that does not parse gives no figure.
 """
 
 import os
-import re
-import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -23,6 +20,8 @@ sys.path.insert(0, ROOT)
 from sdm import cic  # noqa: E402
 from sdm.loop import Loop  # noqa: E402
 from sdm.spectrum import RecordError, sample_powers  # noqa: E402
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from logic_copy import run_bench, unknown_outputs  # noqa: E402
 
 H = np.array([1, 3, 6, 10, 12, 12, 10, 6, 3, 1])
 
@@ -78,27 +77,14 @@ def test_garbled_file_is_refused(tmp_path):
 
 
 def run_reset(tmp_path, edit=None):
-    shutil.copytree(os.path.join(ROOT, "logic"), tmp_path / "logic",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    rtl = tmp_path / "logic" / "cic.sv"
-    if edit:
-        rtl.write_text(edit(rtl.read_text()))
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    return subprocess.run([sys.executable, str(tmp_path / "logic" / "bench.py"), "cic_reset"],
-                          cwd=tmp_path, env=env, capture_output=True, text=True)
-
-
-def figure(out):
-    found = re.findall(r"^unknown_outputs = (\d+)$", out, re.M)
-    return int(found[0]) if len(found) == 1 else None
+    return run_bench(tmp_path, "cic_reset", "cic.sv", edit)
 
 
 def test_reset_passes(tmp_path):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT must be set: the test needs the kit's cell models"
     ran = run_reset(tmp_path)
     assert ran.returncode == 0, ran.stderr
-    assert figure(ran.stdout) == 0
+    assert unknown_outputs(ran.stdout) == 0
 
 
 def test_word_register_without_reset_counts(tmp_path):
@@ -109,7 +95,7 @@ def test_word_register_without_reset_counts(tmp_path):
             "        if (!rst_n) begin\n            dly1", "        if (1'b0) begin\n            dly1")
     ran = run_reset(tmp_path, drop_reset)
     assert ran.returncode == 0, ran.stderr
-    assert figure(ran.stdout) > 0
+    assert unknown_outputs(ran.stdout) > 0
 
 
 def test_broken_rtl_gives_no_figure(tmp_path):

@@ -8,40 +8,20 @@ Verilator bench (30 s to build) is run by signoff, with its planted fault; it is
 """
 
 import os
-import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tests"))
+from logic_copy import run_bench, unknown_outputs  # noqa: E402
 NO_RESET = os.path.join(ROOT, "tests", "faults", "logic_no_reset.patch")
 DRIVER = "    (* dont_touch = \"true\" *) sky130_fd_sc_hd__inv_4 xp2db (.A(g2d),  .Y(p2db));\n"
 
 
 def run_reset(tmp_path, edit=None, patch=None):
-    """Run `logic/bench.py reset` on a copy of logic/ in tmp_path, after edit(text) of the RTL
-    or a patch for `patch -p1` from the project's root."""
-    shutil.copytree(os.path.join(ROOT, "logic"), tmp_path / "logic",
-                    ignore=shutil.ignore_patterns("__pycache__"))
-    rtl = tmp_path / "logic" / "sdm_logic.sv"
-    if edit:
-        rtl.write_text(edit(rtl.read_text()))
-    if patch:
-        with open(patch) as diff:
-            patched = subprocess.run(["patch", "-p1", "--forward", "--no-backup-if-mismatch"],
-                                     cwd=tmp_path, stdin=diff, capture_output=True, text=True)
-        assert patched.returncode == 0, patched.stdout + patched.stderr
-    env = dict(os.environ)
-    env.pop("SIGNOFF_DIR", None)
-    return subprocess.run([sys.executable, str(tmp_path / "logic" / "bench.py"), "reset"],
-                          cwd=tmp_path, env=env, capture_output=True, text=True)
-
-
-def figure(out):
-    found = re.findall(r"^unknown_outputs = (\d+)$", out, re.M)
-    return int(found[0]) if len(found) == 1 else None
+    return run_bench(tmp_path, "reset", "sdm_logic.sv", edit, patch)
 
 
 def test_reset_passes():
@@ -49,7 +29,7 @@ def test_reset_passes():
     ran = subprocess.run([sys.executable, "logic/bench.py", "reset"], cwd=ROOT,
                          capture_output=True, text=True)
     assert ran.returncode == 0, ran.stderr
-    assert figure(ran.stdout) == 0
+    assert unknown_outputs(ran.stdout) == 0
 
 
 def test_undriven_output_counts(tmp_path):
@@ -58,13 +38,13 @@ def test_undriven_output_counts(tmp_path):
         return text.replace(DRIVER, "")
     ran = run_reset(tmp_path, drop_driver)
     assert ran.returncode == 0, ran.stderr
-    assert figure(ran.stdout) > 0
+    assert unknown_outputs(ran.stdout) > 0
 
 
 def test_no_reset_fault_counts(tmp_path):
     ran = run_reset(tmp_path, patch=NO_RESET)
     assert ran.returncode == 0, ran.stderr
-    assert figure(ran.stdout) > 0
+    assert unknown_outputs(ran.stdout) > 0
 
 
 def test_broken_rtl_gives_no_figure(tmp_path):
