@@ -64,8 +64,10 @@ and gives one word a channel every four clocks, flagged by one valid pulse:
 
 Figures from `signoff run` in the CI run of commit e96077a (`bash .ci/run` on a clean clone with
 an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
-change documents, the datasheet generator, the reason text of pending's run-time row and the
-decimator benches' comments). Its last lines: `SIGNOFF PASS int1: 6 passed; not
+change documents, the datasheet generator, the reason text of pending's run-time row, the
+decimator benches' comments, and one helper for both reset tests' unit tests with the SNDR step
+of `logic/bench.py` moved into its bench table, same output; these were run by `make test` and
+the four logic benches, not by a second CI run). Its last lines: `SIGNOFF PASS int1: 6 passed; not
 applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm (not signed off): 2 passed; open: spec;
 not applicable: ...` (exit 0), the five planted faults caught. Every figure of the rows that
 were there before is the same as in the CI run of 41beb92 (values.csv equal). Only a `SIGNOFF
