@@ -100,10 +100,11 @@ sine-long: layout model
 crosstalk: layout model
 	signoff sim benches/long.toml crosstalk --corner tt --samples 0
 
-# design benches with no row (ron, phases, ota2_dc), at every corner
+# the design benches (ron, ota2_dc) and the phase generator's (phases, a sign-off bench), at every corner
 design:
-	@set -e; for b in ron phases ota2_dc; do \
-	  for c in tt ss_cold ss_hot ff_cold; do signoff sim benches/design.toml $$b --corner $$c --samples 0; done; done
+	@set -e; for c in tt ss_cold ss_hot ff_cold; do \
+	  for b in ron ota2_dc; do signoff sim benches/design.toml $$b --corner $$c --samples 0; done; \
+	  signoff sim signoff/sdm.toml phases --corner $$c --samples 0; done
 
 # the error budget, written to doc/budget.md (generated)
 budget:

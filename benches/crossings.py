@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("benches/crossings.toml")
+SIGNOFF = Path("signoff/sdm.toml")
 OUT = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 CORES = 2
@@ -26,6 +27,11 @@ def load(config: Path) -> dict:
     typical = [c for c in base["corner"] if c["name"] == "tt"]
     if not typical:
         raise SystemExit(f"crossings: {cfg['include']} has no corner tt")
+    project = {r["name"]: r for r in tomllib.loads((ROOT / SIGNOFF).read_text()).get("spec", [])}
+    for row in cfg.get("spec", []):
+        if row["name"] in project and any(row.get(k) != project[row["name"]].get(k)
+                                          for k in ("figure", "min", "max", "unit")):
+            raise SystemExit(f"crossings: row {row['name']} differs from the one in {SIGNOFF}")
     return {"corners": typical + cfg["corner"], "benches": [b["name"] for b in cfg["bench"]],
             "rows": base.get("spec", []) + cfg.get("spec", []), "cells": cfg["library"]["cells"]}
 
