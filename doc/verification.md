@@ -75,6 +75,34 @@ part after 12 decisions, as in the 1024-decision record, so the pair are two rea
 same loop; over 4096 decisions the transistor loop is not worse than its model, and the model
 that carries the SNDR rows reads 2.3 dB lower on this record (failure notes, entry 43).
 
+## The comparator clock and the logic's netlist
+
+The phases bench runs at every corner of signoff/sdm.toml, and two project rows hold pc's rise
+inside the gap before Φ1: `pc_lead` (pc up at least 1 ns before p1) and `pc_lag` (pc up at least
+0.3 ns after p2d falls). The crossings table carries the same two rows. From `signoff sim
+signoff/sdm.toml phases` at each corner on commit dd5bdc3 (schematic, the hd cells with their
+junction estimate):
+
+| corner | pc_lag (ns) | pc_lead (ns) |
+|---|---|---|
+| tt | 0.803 | 1.863 |
+| ss_cold | 0.537 | 1.467 |
+| ss_hot | 0.605 | 1.649 |
+| ff_cold | 0.553 | 1.319 |
+
+The bench takes 38 to 44 s of wall time a corner (one thread, two runs at once on this host).
+
+`tests/test_logic_netlist.py` compares netlist/logic.spice with logic/sdm_logic.sv instance by
+instance: the same names, the same cell, and every pin on the same net, with the netlist's
+positional pins named from the kit's SPICE and its power pins on vdd and vss. The two flops of
+the RTL are matched to the netlist's dfrtp instances by the register they drive. Mutated copies
+of either file (a moved net, swapped pins, a missing instance, another cell, a flop on another
+clock) are reported, and a line that the comparison can't read fails it.
+
+The planted fault `pc_early` moves the comparator clock's gate from the delay line's tap l5 to
+l8, which every RTL bench would pass. On a patched copy pc then leads p1 by 0.447 ns at ff_cold
+and 0.631 ns at tt, so `pc_lead` fails (same bench, same commit).
+
 ## The decimator pair
 
 The decimators are checked against the filter's definition, not against a second model of
