@@ -1,6 +1,7 @@
 phases: two-phase generator, reset release and dout register (logic), phase outputs loaded
-* Design bench (no locked row). The clock, rst_n and y come through hd buffers on their own
-* supply (vddb), so i(vdd) is the logic's alone, with its 80 fF loads. T = 156.25 ns.
+* No locked row, two project rows (pc_lead, pc_lag). The clock, rst_n and y come through hd
+* buffers on their own supply (vddb), so i(vdd) is the logic's alone, with its 80 fF loads.
+* T = 156.25 ns.
 .param tck = 156.25n
 vdd   vdd  0 {vdd}
 vddb  vddb 0 {vdd}
