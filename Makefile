@@ -39,7 +39,7 @@ help:
 	@echo "make budget        the error budget, doc/budget.md (about 6 minutes on 5 cores)"
 	@echo "make datasheet RUN=\"...\" XTALK_RUN=\"...\"   doc/datasheet.md from the last whole signoff"
 	@echo "                   run and the last make crosstalk (seconds)"
-	@echo "make hd-cells      netlist/hd_cells.spice, the logic's kit cells with junction estimates (seconds)"
+	@echo "make hd-cells      build/hd_cells/hd_cells.spice, the logic's kit cells extracted by Magic (seconds)"
 
 # Python packages the scripts and tests import (the EDA tools come with the machine)
 setup:
@@ -65,7 +65,7 @@ $(GDS) &: layout/int1.py
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
 
-signoff: layout model
+signoff: layout model hd-cells
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
@@ -75,7 +75,7 @@ pending:
 
 # the main job: the I/Q pair and one channel on transistors at the typical corner, converting three
 # DC inputs beside the real-number model (benches/demo.toml)
-demo: layout model
+demo: layout model hd-cells
 	@echo "== demo: the modulator on transistors at tt (drawn int1 leaves extracted), 128 decisions of"
 	@echo "   DC inputs: the I/Q pair with I at +0.5 FS and Q at -0.5 FS, one channel at +0.25 FS, and"
 	@echo "   the model on the same inputs with its parameters from this corner's block decks (three"
@@ -83,7 +83,7 @@ demo: layout model
 	signoff sim benches/demo.toml demo --corner tt --samples 0
 
 # one bench at one corner while designing: make sim BENCH=gres CORNER=ss_cold
-sim: sim-bench layout model
+sim: sim-bench layout model hd-cells
 	@config=$$(for c in $(SIM_CONFIGS); do grep -qx 'name = "$(BENCH)"' $$c && echo $$c && break; done); \
 	  test -n "$$config" || { echo "no configuration lists a bench $(BENCH): $(SIM_CONFIGS)"; exit 2; }; \
 	  echo "signoff sim $$config $(BENCH) --corner $(CORNER) --samples 0"; \
@@ -93,15 +93,15 @@ sim-bench:
 	@test -n "$(BENCH)" || { echo "make sim needs BENCH=name (make help lists where benches live)"; exit 2; }
 
 # the 4096-decision sine record at tt beside the model on the same input (outside CI, review F11)
-sine-long: layout model
+sine-long: layout model hd-cells
 	signoff sim benches/long.toml sine_long --corner tt --samples 0
 
 # the I/Q pair's crosstalk at tt, a tone on I and a DC input on Q (outside CI)
-crosstalk: layout model
+crosstalk: layout model hd-cells
 	signoff sim benches/long.toml crosstalk --corner tt --samples 0
 
 # design benches with no row (ron, phases, ota2_dc), at every corner
-design:
+design: hd-cells
 	@set -e; for b in ron phases ota2_dc; do \
 	  for c in tt ss_cold ss_hot ff_cold; do signoff sim benches/design.toml $$b --corner $$c --samples 0; done; done
 
@@ -111,8 +111,13 @@ budget:
 	$(PYTHON) budget/budget.py > doc/budget.md
 	@echo "wrote doc/budget.md"
 
-# the logic's kit cells with estimated junction areas (generated file)
-hd-cells:
+# the logic's kit cells, extracted by Magic from copies of the kit's layouts in build/hd_cells
+# (generated, not committed); rebuilt only when the generator or the logic is newer, and replaced
+# in one step, so that a run in progress never reads a half-written file
+HD_CELLS = build/hd_cells/hd_cells.spice
+hd-cells: $(HD_CELLS)
+
+$(HD_CELLS): sdm/hd_cells.py netlist/logic.spice
 	$(PYTHON) sdm/hd_cells.py
 
 # the datasheet and its plots (generated files) from the last whole signoff run in build/signoff and

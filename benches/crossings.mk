@@ -2,7 +2,7 @@
 # runs at a time, into build/crossings; the table goes to doc/crossings.md (generated)
 .PHONY: crossings crossings-table
 
-crossings: layout
+crossings: layout hd-cells
 	$(PYTHON) benches/crossings.py
 
 # the table again from the last run, without simulating

@@ -26,7 +26,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..'))
 sys.path.insert(0, ROOT)
 from flow.orfs import Flow  # noqa: E402
 from sdm import decks  # noqa: E402  (the kit's hd cell subcircuits)
-from sdm import hd_cells  # noqa: E402  (the logic's cells with their junction estimate)
+from sdm import hd_cells  # noqa: E402  (the logic's cells, extracted from the kit's layouts)
 from sdm.spectrum import RecordError  # noqa: E402
 WORK = os.path.abspath(os.path.join(os.environ['SIGNOFF_DIR'], 'flow') if os.environ.get('SIGNOFF_DIR')
                        else os.path.join(ROOT, 'build', 'flow'))
@@ -211,10 +211,12 @@ def simulate_gaps(insts):
     blocks = [f'.include "{net}"'] if net else [
         f'.include "{ROOT}/netlist/{c}.spice"' for c in ('bias', 'ota1', 'int1_caps', 'ota2', 'int2_caps', 'comp')]
     blocks += [f'.include "{ROOT}/netlist/{c}.spice"' for c in ('int1', 'int2')]
-    # the logic's cells with their estimated junction areas (netlist/hd_cells.spice; signoff's
-    # netlist holds them only where the bench lists logic); other cells, such as the bench's
-    # drivers, come from the kit as they are
+    # the logic's cells as Magic extracts them (build/hd_cells, make hd-cells; signoff's netlist
+    # holds them only where the bench lists logic); other cells, such as the bench's drivers,
+    # come from the kit as they are
     hd_path = hd_cells.OUT
+    if not hd_path.is_file():
+        fail(f'no {hd_path}: make hd-cells')
     have = decks.hd_defined(open(net).read()) if net else set()
     hd = decks.hd_defined(hd_path.read_text())
     if not hd <= have:
