@@ -36,7 +36,7 @@ RES = FLOW.results
 
 # The generator and its drivers (logic/sdm_logic.sv): instance -> cell. Their delays are the
 # design, so the flow may neither resize, merge nor buffer them.
-GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 2, 4, 5, 6, 7, 8, 9)}, 'xl3': 'dlygate4sd1_1',
+GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 3, 4, 5, 6)}, 'xl2': 'dlygate4sd1_1',
        'xg1': 'nand2_1', 'xg1d': 'nand2_1', 'xg2': 'nor2_1', 'xg2d': 'nor2_1',
        'xp1': 'inv_4', 'xq1': 'inv_1', 'xp1b': 'inv_4', 'xp1d': 'inv_4', 'xq1d': 'inv_1',
        'xp1db': 'inv_4', 'xq2': 'inv_1', 'xp2': 'inv_4', 'xp2b': 'inv_4', 'xq2d': 'inv_1',
@@ -45,11 +45,10 @@ GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 2, 4, 5, 6, 7, 8, 9)}, 'xl3': '
 # Their nets, each with the set of (instance, pin) it must connect in the final netlist.
 GEN_NETS = {
     'clk': {('xl1', 'A'), ('xg1', 'A'), ('xg2', 'A'), ('xgc', 'A')}, 'l1': {('xl1', 'X'), ('xl2', 'A')},
-    'l2': {('xl2', 'X'), ('xl3', 'A')}, 'd1': {('xl3', 'X'), ('xl4', 'A'), ('xg1d', 'A'), ('xg2d', 'A')},
-    'l4': {('xl4', 'X'), ('xl5', 'A')}, 'l5': {('xl5', 'X'), ('xl6', 'A'), ('xgc', 'B')},
-    'l6': {('xl6', 'X'), ('xl7', 'A')}, 'l7': {('xl7', 'X'), ('xl8', 'A')},
-    'l8': {('xl8', 'X'), ('xl9', 'A')},
-    'd2': {('xl9', 'X'), ('xg1', 'B'), ('xg1d', 'B'), ('xg2', 'B'), ('xg2d', 'B')},
+    'd1': {('xl2', 'X'), ('xl3', 'A'), ('xg1d', 'A'), ('xg2d', 'A')},
+    'l3': {('xl3', 'X'), ('xl4', 'A'), ('xgc', 'B')}, 'l4': {('xl4', 'X'), ('xl5', 'A')},
+    'l5': {('xl5', 'X'), ('xl6', 'A')},
+    'd2': {('xl6', 'X'), ('xg1', 'B'), ('xg1d', 'B'), ('xg2', 'B'), ('xg2d', 'B')},
     'g1b': {('xg1', 'Y'), ('xp1', 'A'), ('xq1', 'A')}, 'g1db': {('xg1d', 'Y'), ('xp1d', 'A'), ('xq1d', 'A')},
     'g2': {('xg2', 'Y'), ('xq2', 'A'), ('xp2b', 'A')}, 'g2d': {('xg2d', 'Y'), ('xq2d', 'A'), ('xp2db', 'A')},
     'h1': {('xq1', 'Y'), ('xp1b', 'A')}, 'h1d': {('xq1d', 'Y'), ('xp1db', 'A')},

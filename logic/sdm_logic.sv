@@ -9,7 +9,7 @@
 //   - the reset release: q is cleared at once while rst_n is low and set on the first rise of
 //     g1b (the fall of p1) after rst_n rises; rst = !q and rstb = q hold the integrators.
 //   - the output register: dout = y on the rise of g2 (p2's start), cleared while q = 0.
-//   - the comparator clock pc = clk & l5: up in the gap before p1, down with p1.
+//   - the comparator clock pc = clk & l3: up in the gap before p1, down with p1.
 // The two flops are always_ff: the flow maps them (to dfrtp, as the netlist has them).
 // Power pins are implicit (VPWR/VPB = vdd, VGND/VNB = vss), as in the kit's cells without
 // USE_POWER_PINS.
@@ -23,22 +23,19 @@ module sdm_logic (
     output logic dout,    // registered bitstream
     output logic pc       // comparator clock
 );
-    logic l1, l2, d1, l4, l5, l6, l7, l8, d2;
+    logic l1, d1, l3, l4, l5, d2;
     logic g1b, g1db, g2, g2d;
     logic h1, h1d, h2, h2d;
     logic gcb;
     logic q, qb;
 
-    // ---- delay line: D1 = sd3 + sd3 + sd1 (t_d), D2 = six sd3 (t_nov)
+    // ---- delay line: D1 = sd3 + sd1 (t_d), D2 = four sd3 (t_nov)
     (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl1 (.A(clk), .X(l1));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl2 (.A(l1),  .X(l2));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd1_1 xl3 (.A(l2),  .X(d1));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl4 (.A(d1),  .X(l4));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd1_1 xl2 (.A(l1),  .X(d1));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl3 (.A(d1),  .X(l3));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl4 (.A(l3),  .X(l4));
     (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl5 (.A(l4),  .X(l5));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl6 (.A(l5),  .X(l6));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl7 (.A(l6),  .X(l7));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl8 (.A(l7),  .X(l8));
-    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl9 (.A(l8),  .X(d2));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd3_1 xl6 (.A(l5),  .X(d2));
 
     // ---- phase gates: g1b = !p1, g1db = !p1d, g2 = p2, g2d = p2d
     (* dont_touch = "true" *) sky130_fd_sc_hd__nand2_1 xg1  (.A(clk), .B(d2), .Y(g1b));
@@ -61,9 +58,9 @@ module sdm_logic (
     (* dont_touch = "true" *) sky130_fd_sc_hd__inv_4 xp2d  (.A(h2d),  .Y(p2d));
     (* dont_touch = "true" *) sky130_fd_sc_hd__inv_4 xp2db (.A(g2d),  .Y(p2db));
 
-    // ---- comparator clock: rises two delay cells after d1, so v2 is held and still
+    // ---- comparator clock: rises one delay cell after d1, so v2 is held and still
     //      when the comparator decides; falls with clk, as p1 does
-    (* dont_touch = "true" *) sky130_fd_sc_hd__nand2_1 xgc (.A(clk), .B(l5), .Y(gcb));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__nand2_1 xgc (.A(clk), .B(l3), .Y(gcb));
     (* dont_touch = "true" *) sky130_fd_sc_hd__inv_1   xpc (.A(gcb), .Y(pc));
 
     // ---- reset release: q = 0 while rst_n is low, 1 from the first p1 fall after rst_n rises

@@ -12,9 +12,9 @@
 //
 //   cell           arc    rise    fall   (ns)  load
 //   dlygate4sd3_1  A->X   0.540   0.562        1.6 fF, the next delay cell (the d2 tap, 9.3 fF:
-//                                               0.602 / 0.615, and l5 with xgc, 3.9 fF:
+//                                               0.602 / 0.615, and l3 with xgc, 3.9 fF:
 //                                               0.560 / 0.581, are modelled as the others)
-//   dlygate4sd1_1  A->X   0.229   0.267        6.3 fF, the d1 tap (xl4, xg1d, xg2d)
+//   dlygate4sd1_1  A->X   0.229   0.267        6.3 fF, the d1 tap (xl3, xg1d, xg2d)
 //   nand2_1        A->Y   0.131   0.107        11.3 fF, an inv_4 and an inv_1 input (xgc drives
 //                  B->Y   0.139   0.109        an inv_1, 2.3 fF: A 0.072 / 0.055, B 0.082 /
 //                                               0.058, modelled as the others)
@@ -26,9 +26,8 @@
 //   inv_2          A->Y   0.306   0.175        80 fF (rst, rstb)
 //   inv_4          A->Y   0.216   0.118        85 fF (each phase and complement)
 //
-// The Liberty delay cells are slower than the kit's SPICE netlist gives in benches/phases.sp
-// (dlygate4sd3 0.42 ns at tt there), so these stand-ins make t_nov about 3.3 ns against 2.5 ns on
-// transistors. The bench checks order and windows, not the gap's size (that is the flow's row).
+// The bench checks order and windows, not the gap's size (that is benches/phases.sp on the cells
+// that Magic extracts, and the flow's row).
 //
 // Each input pin is delayed by its arc's delay to the output edge it causes, then the function is
 // taken at once: in nand2, nor2 and the inverters (negative unate) a pin's rise is delayed by its
