@@ -36,7 +36,7 @@ RES = FLOW.results
 
 # The generator and its drivers (logic/sdm_logic.sv): instance -> cell. Their delays are the
 # design, so the flow may neither resize, merge nor buffer them.
-GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 3, 4, 5, 6)}, 'xl2': 'dlygate4sd1_1',
+GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 3, 4, 5, 6)}, 'xl2': 'dlygate4sd1_1', 'xlc': 'dlygate4sd1_1',
        'xg1': 'nand2_1', 'xg1d': 'nand2_1', 'xg2': 'nor2_1', 'xg2d': 'nor2_1',
        'xp1': 'inv_4', 'xq1': 'inv_1', 'xp1b': 'inv_4', 'xp1d': 'inv_4', 'xq1d': 'inv_1',
        'xp1db': 'inv_4', 'xq2': 'inv_1', 'xp2': 'inv_4', 'xp2b': 'inv_4', 'xq2d': 'inv_1',
@@ -46,7 +46,7 @@ GEN = {**{f'xl{i}': 'dlygate4sd3_1' for i in (1, 3, 4, 5, 6)}, 'xl2': 'dlygate4s
 GEN_NETS = {
     'clk': {('xl1', 'A'), ('xg1', 'A'), ('xg2', 'A'), ('xgc', 'A')}, 'l1': {('xl1', 'X'), ('xl2', 'A')},
     'd1': {('xl2', 'X'), ('xl3', 'A'), ('xg1d', 'A'), ('xg2d', 'A')},
-    'l3': {('xl3', 'X'), ('xl4', 'A'), ('xgc', 'B')}, 'l4': {('xl4', 'X'), ('xl5', 'A')},
+    'l3': {('xl3', 'X'), ('xl4', 'A'), ('xlc', 'A')}, 'l4': {('xl4', 'X'), ('xl5', 'A')},
     'l5': {('xl5', 'X'), ('xl6', 'A')},
     'd2': {('xl6', 'X'), ('xg1', 'B'), ('xg1d', 'B'), ('xg2', 'B'), ('xg2d', 'B')},
     'g1b': {('xg1', 'Y'), ('xp1', 'A'), ('xq1', 'A')}, 'g1db': {('xg1d', 'Y'), ('xp1d', 'A'), ('xq1d', 'A')},
@@ -57,7 +57,7 @@ GEN_NETS = {
     'p2': {('xp2', 'Y')}, 'p2b': {('xp2b', 'Y')}, 'p2d': {('xp2d', 'Y')}, 'p2db': {('xp2db', 'Y')},
     'q': {('xr1', 'A'), ('xr2', 'A')}, 'qb': {('xr2', 'Y'), ('xr3', 'A')},
     'rst': {('xr1', 'Y')}, 'rstb': {('xr3', 'Y')},
-    'gcb': {('xgc', 'Y'), ('xpc', 'A')}, 'pc': {('xpc', 'Y')}}
+    'lc': {('xlc', 'X'), ('xgc', 'B')}, 'gcb': {('xgc', 'Y'), ('xpc', 'A')}, 'pc': {('xpc', 'Y')}}
 # Nets on which a flop's pin hangs too (g1b, g2 clock the flops; q is the release flop's Q).
 FLOP_NETS = {'g1b', 'g2', 'q'}
 

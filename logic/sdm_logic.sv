@@ -9,7 +9,7 @@
 //   - the reset release: q is cleared at once while rst_n is low and set on the first rise of
 //     g1b (the fall of p1) after rst_n rises; rst = !q and rstb = q hold the integrators.
 //   - the output register: dout = y on the rise of g2 (p2's start), cleared while q = 0.
-//   - the comparator clock pc = clk & l3: up in the gap before p1, down with p1.
+//   - the comparator clock pc = clk & lc: up in the gap before p1, down with p1.
 // The two flops are always_ff: the flow maps them (to dfrtp, as the netlist has them).
 // Power pins are implicit (VPWR/VPB = vdd, VGND/VNB = vss), as in the kit's cells without
 // USE_POWER_PINS.
@@ -23,7 +23,7 @@ module sdm_logic (
     output logic dout,    // registered bitstream
     output logic pc       // comparator clock
 );
-    logic l1, d1, l3, l4, l5, d2;
+    logic l1, d1, l3, l4, l5, d2, lc;
     logic g1b, g1db, g2, g2d;
     logic h1, h1d, h2, h2d;
     logic gcb;
@@ -58,9 +58,10 @@ module sdm_logic (
     (* dont_touch = "true" *) sky130_fd_sc_hd__inv_4 xp2d  (.A(h2d),  .Y(p2d));
     (* dont_touch = "true" *) sky130_fd_sc_hd__inv_4 xp2db (.A(g2d),  .Y(p2db));
 
-    // ---- comparator clock: rises one delay cell after d1, so v2 is held and still
+    // ---- comparator clock: rises an sd3 and an sd1 after d1, so v2 is held and still
     //      when the comparator decides; falls with clk, as p1 does
-    (* dont_touch = "true" *) sky130_fd_sc_hd__nand2_1 xgc (.A(clk), .B(l3), .Y(gcb));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__dlygate4sd1_1 xlc (.A(l3), .X(lc));
+    (* dont_touch = "true" *) sky130_fd_sc_hd__nand2_1 xgc (.A(clk), .B(lc), .Y(gcb));
     (* dont_touch = "true" *) sky130_fd_sc_hd__inv_1   xpc (.A(gcb), .Y(pc));
 
     // ---- reset release: q = 0 while rst_n is low, 1 from the first p1 fall after rst_n rises

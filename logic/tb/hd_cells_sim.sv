@@ -12,7 +12,7 @@
 //
 //   cell           arc    rise    fall   (ns)  load
 //   dlygate4sd3_1  A->X   0.540   0.562        1.6 fF, the next delay cell (the d2 tap, 9.3 fF:
-//                                               0.602 / 0.615, and l3 with xgc, 3.9 fF:
+//                                               0.602 / 0.615, and l3 with xlc, 3.2 fF:
 //                                               0.560 / 0.581, are modelled as the others)
 //   dlygate4sd1_1  A->X   0.229   0.267        6.3 fF, the d1 tap (xl3, xg1d, xg2d)
 //   nand2_1        A->Y   0.131   0.107        11.3 fF, an inv_4 and an inv_1 input (xgc drives
