@@ -151,7 +151,7 @@ def test_every_instance_is_read():
     _, spice = read_netlist(NETLIST.read_text(), kit_pins())
     _, verilog = read_rtl(RTL.read_text())
     written = re.findall(r"^x\w+", NETLIST.read_text(), re.M)
-    assert len(spice) == len(written) == len(verilog) and len(spice) > 30
+    assert len(spice) == len(written) == len(verilog) and len(spice) >= 30
 
 
 # ---- mutated copies
@@ -166,9 +166,9 @@ def mutated(tmp_path: Path, source: Path, old: str, new: str) -> tuple[Path, Pat
 
 
 CASES = {
-    "netlist_net_moved": (NETLIST, "xgc  clk  l5 ", "xgc  clk  l8 ", "xgc.B: l8 in the netlist, l5 in the RTL"),
-    "netlist_pins_swapped": (NETLIST, "xl9  l8   vss", "xl9  vss  l8 ",
-                             "xl9: VGND is not on vss", "xl9.A: vss in the netlist, l8 in the RTL"),
+    "netlist_net_moved": (NETLIST, "xgc  clk  lc ", "xgc  clk  l4 ", "xgc.B: l4 in the netlist, lc in the RTL"),
+    "netlist_pins_swapped": (NETLIST, "xl6  l5   vss", "xl6  vss  l5 ",
+                             "xl6: VGND is not on vss", "xl6.A: vss in the netlist, l5 in the RTL"),
     "netlist_power_swapped": (NETLIST, "xpc  gcb  vss vss vdd vdd", "xpc  gcb  vss vss vss vdd",
                               "xpc: VPB is not on vdd"),
     "netlist_instance_missing": (NETLIST, "xq1d  g1db vss vss vdd vdd h1d  sky130_fd_sc_hd__inv_1\n", "",
@@ -176,7 +176,7 @@ CASES = {
     "netlist_cell_changed": (NETLIST, "p1   sky130_fd_sc_hd__inv_4", "p1   sky130_fd_sc_hd__inv_2",
                              "xp1: sky130_fd_sc_hd__inv_2 in the netlist, sky130_fd_sc_hd__inv_4 in the RTL"),
     "netlist_flop_clock": (NETLIST, "xdo   g2   y", "xdo   g2d  y", "reg dout.CLK: g2d in the netlist, g2 in the RTL"),
-    "rtl_net_moved": (RTL, "xl6 (.A(l5),  .X(l6))", "xl6 (.A(l4),  .X(l6))", "xl6.A: l5 in the netlist, l4 in the RTL"),
+    "rtl_net_moved": (RTL, "xl6 (.A(l5),  .X(d2))", "xl6 (.A(l4),  .X(d2))", "xl6.A: l5 in the netlist, l4 in the RTL"),
     "rtl_instance_missing": (RTL, '    (* dont_touch = "true" *) sky130_fd_sc_hd__inv_1 xr2 (.A(q),  .Y(qb));\n', "",
                              "xr2: in the netlist only"),
     "rtl_cell_changed": (RTL, "sky130_fd_sc_hd__nor2_1  xg2d", "sky130_fd_sc_hd__nand2_1 xg2d",
@@ -196,7 +196,7 @@ def test_planted_fault_is_reported(tmp_path):
     patch = ROOT / "tests" / "faults" / "pc_early.patch"
     ran = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
     assert ran.returncode == 0, ran.stdout + ran.stderr
-    assert compare(tmp_path / "netlist" / "logic.spice", RTL) == ["xgc.B: l8 in the netlist, l5 in the RTL"]
+    assert compare(tmp_path / "netlist" / "logic.spice", RTL) == ["xgc.B: l5 in the netlist, lc in the RTL"]
 
 
 def test_unread_rtl_fails(tmp_path):
