@@ -264,7 +264,7 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     follow the model for all 256 decisions of each input (dc at each corner, working tree of
     the I/Q pair). The int1 error was the integration's, not the circuit's, and the model
     needs no new parameter.
-49. **The non-overlap passed 4 ns at a crossing** (review F9; open). After the logic's cells
+49. **The non-overlap passed 4 ns at a crossing** (review F9; closed by entry 55). After the logic's cells
     got their junction estimate (entry 47), `make crossings` on commit cbc35af read 4.013 ns
     from p1d's fall to p2's rise at sf, −40 C, 1.7 V against the plan's 1.5 to 4 ns (3.609 ns
     before); the other three gaps read up to 3.52 ns there, the locked corners 1.87 to 2.93 ns,
@@ -278,6 +278,9 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     holds (72.69 ns against 72 ns). The case is in signoff/pending as `crossing:sf_cold_lv`
     until the logic is drawn and extracted. Runs: make crossings, doc/crossings.md; phases at
     the four corners and the two crossings, and the flow bench, with each variant.
+    On the extracted cells and the shortened line of entry 55 the same gap reads 3.867 ns at
+    that crossing and the routed generator's least gap at ff_cold 1.704 ns (make crossings and
+    make flow on commit 50de069).
 
 ## The I/Q pair
 
@@ -338,3 +341,21 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     flow folder, so a relative WORK_HOME landed there, and the run's own reports were missing
     where the script looked. The script failed as it should, and the stray folder was removed.
     Fix: flow/orfs.py makes the work folder absolute.
+
+## The comparator's decision and the logic's cells
+
+55. **The logic's cells were faster than the kit's** (review F13). The kit's SPICE of the hd
+    cells has neither junctions nor wiring, and the junction estimate of entry 47 put
+    dlygate4sd3_1 at 0.43 ns at tt against 0.54 to 0.56 ns in the kit's Liberty, which is
+    characterised on the extracted cells. Fix: the cells are extracted by Magic from the kit's
+    own layouts at build time (sdm/hd_cells.py, capacitance only, copies in build/), and
+    tests/test_hd_cells.py holds the delay cell within 10 % of the Liberty (0.576 and 0.578 ns
+    against 0.543 and 0.557 ns at 0.053 ns input transition and 3.38 fF). On these cells the old
+    line (D1 = two sd3 and an sd1, D2 = six sd3) read 4.03 ns of non-overlap at tt and a
+    1.52 ns bottom-plate delay at ss_hot. The line became D1 = sd3 + sd1 and D2 = four sd3.
+    Tapping pc at the first sd3 of D2 cut its lag after p2d to 0.31 ns at ss_cold, so a
+    dlygate4sd1 was added before pc's gate: lag 0.53 to 0.74 ns, lead 1.24 to 1.73 ns over the
+    four corners, every gap 1.72 to 3.87 ns at the corners and crossings, routed least gap
+    1.704 ns at ff_cold. Runs: phases at the four corners, make crossings and make flow on
+    commit 50de069.
+
