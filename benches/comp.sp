@@ -16,7 +16,7 @@ comp: StrongARM comparator on OTA2's output, offset and resolution (bisections),
 * p1 decides y = 0 (review F3).
 .include ../netlist/int2.spice
 .options reltol=1e-4
-.option klu
+.option klu noinit
 .param tc = 156.25n td = 1n tnov = 1.9n tr = 0.2n tpc = 0.4n
 * cycle k starts at ts(k), when p2d of cycle k - 1 begins to fall; Phi1 first
 .func ts(k) {tc/4 + k*tc}

@@ -108,6 +108,14 @@ def parameters(figs: dict[str, dict[str, float]], temp_c: float,
     return p
 
 
+def comp_resolution(figs: dict[str, dict[str, float]]) -> float:
+    """The comparator deck's resolution in volts: the least held v2 on OTA2's output that it decides
+    right from either previous decision (benches/comp.sp), the margin of the decision_sign count."""
+    if "resolution_mv" not in figs.get("comp", {}):
+        raise RecordError("the comparator deck printed no resolution_mv")
+    return figs["comp"]["resolution_mv"] * 1e-3
+
+
 def params_file(top: Path, figs: dict[str, dict[str, float]], comp_seed: int | None = None) -> Path:
     """Write top/params.txt from the block runs' figures; returns its path."""
     params = parameters(figs, float(os.environ["SIGNOFF_TEMP"]), comp_seed)

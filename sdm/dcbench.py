@@ -30,8 +30,12 @@ at a lower scheduling priority than the sine record. Prints:
                                       ngspice's own counts a clock: of the single channel's run,
                                       and of the pair's (suffix _iq)
     wrong_decisions                   decisions of the opposite sign to the held v2 they were taken
-                                      on, |v2| > MARGIN, over the three records (a comparator, latch
-                                      or register that failed)
+                                      on, |v2| beyond the comparator's resolution, over the three
+                                      records (a comparator, latch or register that failed)
+    margin_mv                         that resolution: resolution_mv of the comparator deck at this
+                                      corner (benches/comp.sp, one of the block decks), the least
+                                      held v2 on OTA2's output that it decides right from either
+                                      previous decision
 Exits non-zero when a run fails, its record can't be read or the model can't run.
 """
 
@@ -44,7 +48,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from sdm import decks  # noqa: E402
-from sdm.blockruns import params_file, write_blocks  # noqa: E402
+from sdm.blockruns import comp_resolution, params_file, write_blocks  # noqa: E402
 from sdm.model import ModelError, dc_means, read_params, run, write_params  # noqa: E402
 from sdm.record import TCLK, decisions, states  # noqa: E402
 from sdm.spectrum import RecordError, mean_error_pct  # noqa: E402
@@ -56,7 +60,6 @@ RECORDS = {"m050": (-0.5, "iq", "dc_q.txt", "states_q.txt"),
            "p050": (0.5, "iq", "dc_i.txt", "states_i.txt")}
 INPUTS = {name: r[0] for name, r in RECORDS.items()}
 COUNT = 256
-MARGIN = 0.02   # V: four times the comparator's offset sigma under mismatch
 NICE = 5        # below the sine record, the longest single run of a sign-off
 
 
@@ -94,7 +97,9 @@ def main() -> int:
         runs = [("iq", write_deck("dc_iq.sp", top / "iq", count)),
                 ("xp025", write_deck("dc.sp", top / "xp025", count, {"xdc": INPUTS["p025"]}))]
         logs = decks.run_all(runs + write_blocks(top), jobs, nice=NICE)
-        params = params_file(top, {n: decks.figures(logs[n]) for n in logs if n not in dict(runs)})
+        figs = {n: decks.figures(logs[n]) for n in logs if n not in dict(runs)}
+        params = params_file(top, figs)
+        margin = comp_resolution(figs)
     except (RecordError, ModelError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
@@ -108,7 +113,7 @@ def main() -> int:
             bits[name], _, t_rel = decisions(top / folder / record, vdd, count)
             v1, v2 = states(top / folder / state, t_rel, count)
             traj[name] = compare((bits[name], v1, v2), run(quiet, x, count, state=True))
-            wrong += wrong_decisions(bits[name], v2, MARGIN)
+            wrong += wrong_decisions(bits[name], v2, margin)
             print(f"mean_{name} = {bits[name].mean():.5f}")
         model = dict(zip(INPUTS, dc_means(params, list(INPUTS.values()), count)))
         for name in INPUTS:
@@ -119,6 +124,7 @@ def main() -> int:
         print(f"traj_cycles = {min(t['cycles'] for t in traj.values())}")
         print(f"traj_rms_pct = {max(t['rms_pct'] for t in traj.values()):.3f}")
         print(f"wrong_decisions = {wrong}")
+        print(f"margin_mv = {margin * 1e3:.4f}")
         decks.print_per_clock(logs["xp025"], clocks_of(count))
         decks.print_per_clock(logs["iq"], clocks_of(count), "_iq")
         print(f"t_release_ns = {t_rel * 1e9:.3f}")

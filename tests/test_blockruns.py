@@ -4,7 +4,7 @@ netlists'. The figures here are test inputs of the usual size, not a run's."""
 
 import pytest
 
-from sdm.blockruns import parameters, unit_counts
+from sdm.blockruns import comp_resolution, parameters, unit_counts
 from sdm.model import NAMES, read_params, write_params
 from sdm.spectrum import RecordError
 
@@ -54,3 +54,11 @@ def test_the_comparator_draw_is_named_in_the_source():
     drawn = parameters(FIGS, 27.0, comp_seed=1)["vos"]
     assert "nominal" in nominal and "seed" not in nominal
     assert "seed 1" in drawn[1] and drawn[0] == pytest.approx(3e-4)
+
+
+def test_the_decision_margin_is_the_comparator_decks_resolution():
+    figs = {k: dict(v) for k, v in FIGS.items()}
+    figs["comp"]["resolution_mv"] = 0.08
+    assert comp_resolution(figs) == pytest.approx(8e-5)
+    with pytest.raises(RecordError, match="resolution_mv"):
+        comp_resolution(FIGS)
