@@ -7,8 +7,8 @@ comp: StrongARM comparator on OTA2's output, offset and resolution (bisections),
 * y/yb load: the two dac cells of the modulator (with Cs1 and Cdac2 on their outputs) and the
 * dout flop's D pin.
 * Trip points: 12-step bisections on v1 over +/-60 mV, once from each previous decision (v1 =
-* +/-150 mV up to cycle R, then the tested level for cycle R + 2). Each trip is the mean of the
-* final bracket's held v2, read just before pc rises.
+* +/-150 mV up to cycle ncyc, then the tested level for cycle ncyc + 2). Each trip is the mean of
+* the final bracket's held v2, read just before pc rises.
 *   offset_mv = (trip1 + trip0)/2, hyst_mv = trip1 - trip0,
 *   resolution_mv = max(|trip1|, |trip0|): the least |v2| decided right from either previous y.
 * rst_y_ok: with rstb low (modulator reset) and v2 = -150 mV, y is forced to 1 and yb to 0;
@@ -16,6 +16,8 @@ comp: StrongARM comparator on OTA2's output, offset and resolution (bisections),
 * p1 decides y = 0 (review F3).
 .include ../netlist/int2.spice
 .options reltol=1e-4
+* reltol 1e-4 throughout: at the default the StrongARM's evaluation is crossed in steps of up to
+* 250 ps, which lose v2 at its inputs and decide wrong on a few mV (failure notes, entry 55)
 .option klu noinit
 .param tc = 156.25n td = 1n tnov = 1.9n tr = 0.2n tpc = 0.4n
 * cycle k starts at ts(k), when p2d of cycle k - 1 begins to fall; Phi1 first
@@ -72,8 +74,9 @@ rv1n  v1n_s v1n 100
 
 xint2 vdda vss v1p v1n vcm vcm v2p v2n vcm vbn vbnc vbp vbpc rst rstb2
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
-* OTA2's CMFB node starts near its settled level (0.66 V at tt, about vbn): the switched-capacitor
-* loop halves a CM error a cycle, and from the operating point (cmfb at 0.9 V, outputs near 0 V) it took eight cycles
+* OTA2's CMFB node and outputs start near their settled levels (cmfb 0.66 V at tt, about vbn):
+* the switched-capacitor loop halves a CM error a cycle, and from the operating point alone
+* (cmfb 0.9 V, outputs near 0 V) it took eight cycles. v2_cm_v reports the CM at the decision
 .ic v(xint2.cmfb)=0.66 v(v2p)=0.88 v(v2n)=0.88
 
 * int1's Cg branch a side: bottom on v2 (crossed) in p1d and vcm in p2d, top on vcm in p1 and on
@@ -128,7 +131,7 @@ let tc = 156.25e-9
 let td = 1e-9
 let ncyc = 3
 * --- trip points: v1 = pre up to mid-p2 of cycle ncyc, then vd; y after the p1 of cycle
-*     ncyc + 2 is the decision on vd; v2 read 0.2 ns before pc begins to rise. Vectors used
+*     ncyc + 2 is the decision on vd; v2 read just before pc begins to rise. Vectors used
 *     across tran runs are made first. The bisections read levels only, so their steps may
 *     grow to 2 ns
 let tsw = tc/4 + (ncyc + 0.75)*tc

@@ -57,7 +57,12 @@ more at their worst input.
 
 The same records show whether the comparator decided on the v2 that the model decides on. The
 project row `decision_sign` counts decisions of the opposite sign to the held v2 by more than
-20 mV (four times the comparator's offset sigma); it must be 0. It reads dout, so it also counts
+the comparator's resolution at the same corner; it must be 0. The resolution is the comp
+bench's `resolution_mv`, which the dc bench takes from its own run of that deck among the block
+decks (`margin_mv`). The comp bench drives the comparator from int2 itself, so OTA2's output
+impedance, its CMFB and int1's Cg branch take the comparator's kickback as in the loop. Its
+bisections find the held v2 at which y flips after a decision of each sign, and the larger of
+the two magnitudes is the resolution. It reads dout, so it also counts
 a register that loses a decision: at ff_cold it counted two, each a decision that the DACs took
 right and dout's flop lost across one long time step, until the logic's cells had junctions
 (failure notes, entry 47). The loop equations' one-step residual tells the two apart: a
