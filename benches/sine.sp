@@ -11,10 +11,11 @@ sine: SNDR of the whole modulator on transistors, 1024 decisions after 32 settli
 .param tramp = 100n
 .include sdm_bench.inc
 .control
-save v(dout) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+save v(dout) v(xdut.rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.pc)
 tran 10n 170.625u 0
 rusage all
 wrdata sine.txt v(dout) v(xdut.rst)
 wrdata states.txt v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
+wrdata pc.txt v(xdut.pc)
 .endc
 .end

@@ -29,8 +29,9 @@ at a lower scheduling priority than the sine record. Prints:
     iterations_per_clock, timepoints_per_clock, cpu_s_per_clock
                                       ngspice's own counts a clock: of the single channel's run,
                                       and of the pair's (suffix _iq)
-    wrong_decisions                   decisions of the opposite sign to the held v2 they were taken
-                                      on, |v2| beyond the comparator's resolution, over the three
+    wrong_decisions                   decisions of the opposite sign to the v2 they were taken on
+                                      (read just before pc rises, sdm/record.py's decided_v2),
+                                      |v2| beyond the comparator's resolution, over the three
                                       records (a comparator, latch or register that failed)
     margin_mv                         that resolution: resolution_mv of the comparator deck at this
                                       corner (benches/comp.sp, one of the block decks), the least
@@ -50,14 +51,14 @@ sys.path.insert(0, str(ROOT))
 from sdm import decks  # noqa: E402
 from sdm.blockruns import comp_resolution, params_file, write_blocks  # noqa: E402
 from sdm.model import ModelError, dc_means, read_params, run, write_params  # noqa: E402
-from sdm.record import TCLK, decisions, states  # noqa: E402
+from sdm.record import TCLK, decided_v2, decisions, states  # noqa: E402
 from sdm.spectrum import RecordError, mean_error_pct  # noqa: E402
 from sdm.trajectory import compare, wrong_decisions  # noqa: E402
 
-# record -> (input, run folder, decision file, state file); the pair's I and Q share one run
-RECORDS = {"m050": (-0.5, "iq", "dc_q.txt", "states_q.txt"),
-           "p025": (0.25, "xp025", "dc.txt", "states.txt"),
-           "p050": (0.5, "iq", "dc_i.txt", "states_i.txt")}
+# record -> (input, run folder, decision file, state file, pc file); the pair's I and Q share one run
+RECORDS = {"m050": (-0.5, "iq", "dc_q.txt", "states_q.txt", "pc_q.txt"),
+           "p025": (0.25, "xp025", "dc.txt", "states.txt", "pc.txt"),
+           "p050": (0.5, "iq", "dc_i.txt", "states_i.txt", "pc_i.txt")}
 INPUTS = {name: r[0] for name, r in RECORDS.items()}
 COUNT = 256
 NICE = 5        # below the sine record, the longest single run of a sign-off
@@ -109,11 +110,12 @@ def main() -> int:
         quiet["noise"] = 0
         quiet = write_params(top / "params_quiet.txt", quiet,
                              title="params.txt with the thermal noise ESTIMATE off (trajectories)")
-        for name, (x, folder, record, state) in RECORDS.items():
+        for name, (x, folder, record, state, pc) in RECORDS.items():
             bits[name], _, t_rel = decisions(top / folder / record, vdd, count)
             v1, v2 = states(top / folder / state, t_rel, count)
             traj[name] = compare((bits[name], v1, v2), run(quiet, x, count, state=True))
-            wrong += wrong_decisions(bits[name], v2, margin)
+            decided = decided_v2(top / folder / state, top / folder / pc, t_rel, count, vdd)
+            wrong += wrong_decisions(bits[name], decided, margin)
             print(f"mean_{name} = {bits[name].mean():.5f}")
         model = dict(zip(INPUTS, dc_means(params, list(INPUTS.values()), count)))
         for name in INPUTS:

@@ -16,6 +16,10 @@ at t_release + j T through that p1 (the comparator decides in the gap, on pc's r
 int2 integrate in p2): states() reads the
 differential v1 and v2 there, 5 % of a clock before that p1 ends, from the deck's second record
 (columns: time v1p time v1n time v2p time v2n). State 0 is the reset state.
+
+OTA2's finite gain holds v2 about 0.1 mV (up to 0.5 mV) apart in the gap and in p1, so the
+comparator's own input is read separately: decided_v2() takes v2 just before each rise of pc
+(a third record, columns: time pc) in the clock before that state's reading.
 """
 
 import numpy as np
@@ -81,3 +85,28 @@ def states(path, t_rel: float, count: int, tclk: float = TCLK):
     v1 = np.interp(ts, t, a[:, 1]) - np.interp(ts, t, a[:, 2])
     v2 = np.interp(ts, t, a[:, 3]) - np.interp(ts, t, a[:, 4])
     return v1, v2
+
+
+PC_LEAD = 0.1e-9    # v2 is read this long before pc crosses vdd/2
+
+
+def decided_v2(states_path, pc_path, t_rel: float, count: int, vdd: float, tclk: float = TCLK):
+    """Differential v2 at the instant that decisions 1 .. count - 1 are taken, and state 0's v2
+    for the reset's decision 0 (see the module's text). A clock without a rise of pc is an error."""
+    s = load_wrdata(states_path, 4)
+    c = load_wrdata(pc_path, 1)
+    t, v2 = s[:, 0], s[:, 3] - s[:, 4]
+    tp, pc = c[:, 0], c[:, 1]
+    up = np.nonzero((pc[:-1] < vdd / 2) & (pc[1:] >= vdd / 2))[0]
+    rises = tp[up] + (vdd / 2 - pc[up]) / (pc[up + 1] - pc[up]) * (tp[up + 1] - tp[up])
+    out = np.empty(count)
+    out[0] = states(states_path, t_rel, 1, tclk)[1][0]
+    for j in range(1, count):
+        end = t_rel + (j - STATE_LEAD) * tclk
+        k = rises[(rises > end - tclk) & (rises <= end)]
+        if k.size == 0:
+            raise RecordError(f"no rise of pc in the clock before state {j} ({end * 1e6:.3f} us)")
+        if k[-1] - PC_LEAD < t[0] or end > t[-1]:
+            raise RecordError(f"state record ends before decision {j}: truncated")
+        out[j] = np.interp(k[-1] - PC_LEAD, t, v2)
+    return out

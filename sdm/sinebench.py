@@ -15,8 +15,9 @@ The record is COUNT decisions after SKIP settling ones; the tone sits at bin COU
                                       thermal noise ESTIMATE off, decisions SKIP .. SKIP+COUNT-1
     model_noise_sndr_db               the same with the model's thermal noise ESTIMATE on
     traj_cycles, traj_rms_pct         held v1 and v2 against the model's states (sdm/trajectory.py)
-    wrong_decisions                   decisions of the opposite sign to the held v2, |v2| beyond
-                                      the comparator deck's resolution_mv at this corner
+    wrong_decisions                   decisions of the opposite sign to the v2 they were taken on
+                                      (just before pc rises), |v2| beyond the comparator deck's
+                                      resolution_mv at this corner
     iterations_per_clock, timepoints_per_clock, cpu_s_per_clock   ngspice's own counts
 Usage: python3 sdm/sinebench.py [COUNT]   (1024 in CI; 4096 is the long record, `make sine-long`)
 Exits non-zero when a run fails, its record can't be read or the model can't run.
@@ -34,7 +35,7 @@ sys.path.insert(0, str(ROOT))
 from sdm import decks  # noqa: E402
 from sdm.blockruns import comp_resolution, params_file, write_blocks  # noqa: E402
 from sdm.model import ModelError, read_params, run, write_params  # noqa: E402
-from sdm.record import TCLK, decisions, states  # noqa: E402
+from sdm.record import TCLK, decided_v2, decisions, states  # noqa: E402
 from sdm.spectrum import RecordError, sndr_db  # noqa: E402
 from sdm.trajectory import compare, wrong_decisions  # noqa: E402
 
@@ -111,7 +112,8 @@ def main() -> int:
         print(f"model_noise_sndr_db = {sndr_db(yn[SKIP:], FS, BAND, tone_bin, expect_len=count, reference=ref):.3f}")
         print(f"traj_cycles = {traj['cycles']}")
         print(f"traj_rms_pct = {traj['rms_pct']:.3f}")
-        print(f"wrong_decisions = {wrong_decisions(bits, v2, margin)}")
+        decided = decided_v2(top / "tran" / "states.txt", top / "tran" / "pc.txt", t_rel, n, vdd)
+        print(f"wrong_decisions = {wrong_decisions(bits, decided, margin)}")
         decks.print_per_clock(log, clocks)
         np.savetxt(top / "records.txt", np.column_stack([bits, v1, v2, ym, v1m, v2m, x]), fmt="%.6e",
                    header="transistor y v1 v2, model y v1 v2 (noise off), input x; decision j a row")

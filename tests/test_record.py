@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sdm.loop import Loop
-from sdm.record import TCLK, decisions, states
+from sdm.record import TCLK, decided_v2, decisions, states
 from sdm.spectrum import RecordError
 
 VDD = 1.8
@@ -114,3 +114,32 @@ def test_states_of_a_short_record_fail(tmp_path):
     np.savetxt(tmp_path / "states.txt", np.column_stack([t, z, t, z, t, z, t, z]))
     with pytest.raises(RecordError, match="truncated"):
         states(tmp_path / "states.txt", 2 * TCLK, 20)
+
+
+def test_decided_v2_is_read_before_each_rise_of_pc(tmp_path):
+    # v2 steps to 10 mV + j mV in the gap before the p1 that holds state j, pc rises 1 ns later,
+    # and every p1 moves v2 by -0.2 mV (as OTA2's finite gain does); no pc in the last clock
+    t_rel, n = 10 * TCLK, 12
+    t, v2, tp, pc = [0.0], [0.0], [0.0], [0.0]
+    for j in range(1, n):
+        gap = t_rel + (j - 0.5) * TCLK
+        t += [gap, gap + 0.1e-9, gap + 3e-9, gap + 3.1e-9]
+        v2 += [v2[-1], 10e-3 + j * 1e-3, 10e-3 + j * 1e-3, 9.8e-3 + j * 1e-3]
+        if j < n - 1:
+            tp += [gap + 1e-9, gap + 1.2e-9, gap + 40e-9, gap + 40.2e-9]
+            pc += [0.0, VDD, VDD, 0.0]
+    t += [t_rel + n * TCLK]
+    v2 += [v2[-1]]
+    tp += [t_rel + n * TCLK]
+    pc += [0.0]
+    t, v2, tp = np.array(t), np.array(v2), np.array(tp)
+    zero = np.zeros_like(t)
+    np.savetxt(tmp_path / "states.txt", np.column_stack([t, zero, t, zero, t, v2 / 2, t, -v2 / 2]))
+    np.savetxt(tmp_path / "pc.txt", np.column_stack([tp, pc]))
+    got = decided_v2(tmp_path / "states.txt", tmp_path / "pc.txt", t_rel, n - 1, VDD)
+    held = states(tmp_path / "states.txt", t_rel, n - 1)[1]
+    assert got[0] == held[0] == 0.0
+    assert got[1:] == pytest.approx(10e-3 + np.arange(1, n - 1) * 1e-3)
+    assert held[1:] == pytest.approx(got[1:] - 0.2e-3)
+    with pytest.raises(RecordError, match="no rise of pc"):
+        decided_v2(tmp_path / "states.txt", tmp_path / "pc.txt", t_rel, n, VDD)

@@ -22,7 +22,7 @@ from sdm.record import decisions, states  # noqa: E402
 
 def main(run: Path, commit: str) -> None:
     rows = []
-    for name, (x, folder, record, state) in RECORDS.items():
+    for name, (x, folder, record, state, _) in RECORDS.items():
         y, _, t_rel = decisions(run / folder / record, 1.8, COUNT)
         v1, v2 = states(run / folder / state, t_rel, COUNT)
         rows += [(x, j, y[j], v1[j], v2[j]) for j in range(COUNT)]
