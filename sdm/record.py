@@ -17,8 +17,8 @@ int2 integrate in p2): states() reads the
 differential v1 and v2 there, 5 % of a clock before that p1 ends, from the deck's second record
 (columns: time v1p time v1n time v2p time v2n). State 0 is the reset state.
 
-OTA2's finite gain holds v2 about 0.1 mV (up to 0.5 mV) apart in the gap and in p1, so the
-comparator's own input is read separately: decided_v2() takes v2 just before each rise of pc
+v2 in p1 differs from v2 in the gap by up to 0.4 mV (about 0.08 % of v2 and -0.12 mV at tt, most
+likely OTA2's finite gain against p1's loads), so the comparator's own input is read separately: decided_v2() takes v2 just before each rise of pc
 (a third record, columns: time pc) in the clock before that state's reading.
 """
 

@@ -58,8 +58,8 @@ more at their worst input.
 The same records show whether the comparator decided on the v2 that the model decides on. The
 project row `decision_sign` counts decisions of the opposite sign to the v2 they were taken on
 by more than the comparator's resolution at the same corner; it must be 0. That v2 is read just
-before pc rises, not with the held states, because OTA2's finite gain holds v2 0.1 to 0.4 mV
-apart in the gap and in Φ1 (−0.19 mV on average at −0.5 FS, tt). The resolution is the comp
+before pc rises, not with the held states, because v2 in Φ1 differs from v2 in the gap by up
+to 0.4 mV (about 0.08 % of v2 and −0.12 mV at tt), several times the resolution. The resolution is the comp
 bench's `resolution_mv`, which the dc bench takes from its own run of that deck among the block
 decks (`margin_mv`). The comp bench drives the comparator from int2 itself, so OTA2's output
 impedance, its CMFB and int1's Cg branch take the comparator's kickback as in the loop. Its
