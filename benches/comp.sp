@@ -104,6 +104,12 @@ cwv2p v2p vss 5f
 * est. wire load
 cwv2n v2n vss 5f
 
+* time-point grid: 40 bench pulses of 100 ps from just before the tested decision's pc, so that
+* ngspice crosses the StrongARM's evaluation in steps of 50 ps at most. With steps of up to 2 ns
+* around it the trip points came out 30 times too wide at ff_cold (0.36 against 0.012 mV)
+vgrid grid 0 pulse(0 1 0 20p 20p 10p 100p 40)
+rgrid grid 0 1meg
+
 * rstb: high (converting) through 100 ohm with 0.2 ns edges; the reset test alters it
 vrb   rb0 0 pwl(0 {vdd} 2u {vdd})
 rrb   rb0 rstb 100
@@ -139,6 +145,7 @@ let tsw2 = tsw + 1n
 let thold = tc/4 + (ncyc + 2)*tc + td + 0.2n
 let tread = tc/4 + (ncyc + 2.5)*tc - 1n
 let tstop = tread + 1n
+let tgrid = tc/4 + (ncyc + 2)*tc + td
 let tsq = tc*3/4
 let tstop2 = tc/4 + 6*tc + 1n
 let ti0 = tc/4 + tc
@@ -162,6 +169,7 @@ let v2h = 0
 let v2cm = 0
 let yl = 0
 let vh = 0
+alter @vgrid[pulse] = [ 0 1 $&tgrid 20p 20p 10p 100p 40 ]
 while ntrip lt 2
   let lo = -60m
   let hi = 60m
