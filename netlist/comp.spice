@@ -4,15 +4,16 @@
 *   p2, when the DACs are read and dout is registered.
 *   y = 1 when v(inp) > v(inn) at pc's rise. Inputs are OTA2's outputs: CM 0.9 V,
 *   up to +/-0.8 V differential.
-*   Reset (clk low): all four inner nodes precharged to vdd, so the latch keeps no
-*   decision (on int2's outputs the trip point still moves by up to 0.7 mV with the
-*   previous y, at ff_cold) and there is no static current in either state: the
+*   Reset (clk low): all four inner nodes precharged to vdd, so no decision is
+*   remembered (trip points after y = 1 and y = 0 within 0.03 mV on int2's outputs) and
+*   there is no static current in either state: the
 *   average supply current is the charge of these nodes and of the y/yb loads only:
 *   0.66 uA at tt with y toggling every cycle (benches/comp.sp), against a 10 uA budget.
 *   Offset (untrimmed, input pair Vth mismatch): sigma 5.5 mV over 20 samples at tt;
-*   decision 0.70-1.15 ns from the clock at 10 mV overdrive over the corners, on int2's
+*   decision 0.71-1.16 ns from the clock at 10 mV overdrive over the corners, on int2's
 *   outputs (0.46-0.90 ns from 100 ohm sources). Resolution on int2's outputs, from either
-*   previous decision: 0.078 / 0.009 / 0.023 / 0.36 mV at tt / ss_cold / ss_hot / ff_cold.
+*   previous decision: 0.0095 / 0.0086 / 0.0066 / 0.012 mV at tt / ss_cold / ss_hot /
+*   ff_cold, about the bench's bisection step (0.03 mV).
 *   Headroom at ss_cold, 1.7 V: input pair Vgs = 0.9 V at the start of evaluation
 *   (tail node at 0 V) against Vth ~0.65 V; the latch needs no standing current.
 *   Modulator reset (rstb low, from logic): the StrongARM does not evaluate (tail cut) and
