@@ -138,8 +138,8 @@ let td = 1e-9
 let ncyc = 3
 * --- trip points: v1 = pre up to mid-p2 of cycle ncyc, then vd; y after the p1 of cycle
 *     ncyc + 2 is the decision on vd; v2 read just before pc begins to rise. Vectors used
-*     across tran runs are made first. The bisections read levels only, so their steps may
-*     grow to 2 ns
+*     across tran runs are made first. Outside the grid the bisections read levels only, so
+*     their steps may grow to 2 ns
 let tsw = tc/4 + (ncyc + 0.75)*tc
 let tsw2 = tsw + 1n
 let thold = tc/4 + (ncyc + 2)*tc + td + 0.2n
