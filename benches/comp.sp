@@ -17,7 +17,7 @@ comp: StrongARM comparator on OTA2's output, offset and resolution (bisections),
 .include ../netlist/int2.spice
 .options reltol=1e-4
 * reltol 1e-4 throughout: at the default the StrongARM's evaluation is crossed in steps of up to
-* 250 ps, which lose v2 at its inputs and decide wrong on a few mV (failure notes, entry 55)
+* 250 ps, which lose v2 at its inputs and decide wrong on a few mV (failure notes, entry 56)
 .option klu noinit
 .param tc = 156.25n td = 1n tnov = 1.9n tr = 0.2n tpc = 0.4n
 * cycle k starts at ts(k), when p2d of cycle k - 1 begins to fall; Phi1 first
