@@ -359,3 +359,32 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     1.704 ns at ff_cold. Runs: phases at the four corners, make crossings and make flow on
     commit 50de069.
 
+56. **The comparator seemed to decide against v2 of a few mV** (review F12). The CI run of
+    33bac02 counted 4 of 765 decisions at tt against the held v2 (|v2| up to 3.4 mV), inside
+    decision_sign's old 20 mV margin. With that commit's settings at tt the −0.5 FS record
+    decides 116, 155 and 202 against −2.10, −0.59 and +3.36 mV, and the +0.5 FS record decides
+    100 against +1.96 mV. ngspice crossed the StrongARM's evaluation in steps of up to 250 ps,
+    and v2 at its inputs fell to half within 0.3 ns. Reruns of the −0.5 FS record to decision
+    205 at reltol = 1e-4 and at chgtol = 1e-15 hold v2 until the latch resolves and decide
+    every decision with the sign of v2. The 8 to 9 mV kickback through OTA2's output comes
+    about 0.6 ns after pc, once the latch has resolved, and is gone 20 ns into Φ1. Cause: the
+    integration, not the comparator. Fix: none in the circuit, because entry 50's charge
+    tolerance already removes them (the dc bench at tt on 65dcb8f has no decision against its
+    v2 at any size). The comp bench now drives the comparator from int2 (ota2, its CMFB and
+    int2_caps) and reads its resolution, 0.0066 to 0.012 mV over the corners, about its
+    bisection's step. It needed a time-point grid across the tested decision: with 2 ns steps it
+    read 0.36 mV at ff_cold. decision_sign counts beyond that resolution at its own corner, on
+    v2 read just before pc rises, because v2 in Φ1 differs from v2 in the gap by up to 0.4 mV.
+    Errors of the old size would not matter to the loop: the model at tt peaks at 45.90 dB with
+    no comparator offset and at 46.10 to 46.18 dB with ±0.36 or ±3.4 mV. Runs: dc at tt on
+    65dcb8f, the two records at 33bac02's settings and the reruns, comp at the four corners,
+    the model at tt.
+57. **pc's timing was held by no row** (review F15). The phases bench printed pc's lead over
+    p1 and its lag after p2d, but no row bound them, and nothing tied netlist/logic.spice to
+    logic/sdm_logic.sv: a one-token slip of pc's gate onto a later tap of the delay line passed
+    every logic check. Fix: the phases bench runs in the sign-off at every corner with the
+    project rows pc_lead (at least 1 ns) and pc_lag (at least 0.3 ns, p2d's switches off before
+    the comparator starts), the crossings carry the same rows, tests/test_logic_netlist.py
+    compares the two files instance by instance, and the slip is the planted fault pc_early
+    (pc's gate on l5 instead of lc: pc_lead 0.61 ns at ff_cold and 0.80 ns at tt on a patched
+    copy at commit e3b6859).
