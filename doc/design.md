@@ -101,11 +101,10 @@ held to 1.5 ns by the project's row `flow_gap` (second review, case 2), and pc's
 and lead before p1.
 
 The generator makes the comparator's clock pc = clk & lc, lc being a dlygate4sd3 and a
-dlygate4sd1 after d1: pc rises in the non-overlap gap, 0.53 to 0.74 ns after p2d falls and 1.24
-to 1.73 ns before p1 rises over the four corners (benches/phases.sp on the extracted cells,
-commit 50de069), and falls with p1. The routed generator at ff_cold gives 0.50 and 1.22 ns
-(`make flow`). The comparator thus decides on a v2 that is held and
-settled; clocked by p1 it decided while int2's Φ1 switches kicked v2 (failure notes, entry 43).
+dlygate4sd1 after d1: pc rises in the non-overlap gap after p2d falls and well before p1 rises,
+and falls with p1. The project rows `pc_lead` (at least 1 ns) and `pc_lag` (at least 0.3 ns) hold
+it at every corner and crossing, and the README's results table gives their figures and the routed
+generator's from one CI run. The comparator thus decides on a v2 that is held and settled; clocked by p1 it decided while int2's Φ1 switches kicked v2 (failure notes, entry 43).
 
 The kit's SPICE of its hd cells gives no drain or source areas, so every transistor bench
 simulated the logic without junction capacitance, and a flop's storage nodes held only gate and

@@ -197,8 +197,8 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     the crossed output) kicked v2 by 50 to 150 mV with the sign of the previous decision while
     the StrongARM was deciding: a hysteresis of up to about 50 mV, which the model does not
     have. Fix: the comparator is clocked by pc = clk & l5, which rises in the non-overlap gap
-    0.50 to 0.70 ns after p2d falls and 1.32 to 1.76 ns before p1 (benches/phases.sp, four
-    corners), when v2 is held and nothing switches on it. After it the dc records at tt hold no
+    0.50 to 0.70 ns after p2d falls and 1.32 to 1.76 ns before p1 (benches/phases.sp at the
+    four corners on the circuit of bb863a0, the kit's cells without junctions), when v2 is held and nothing switches on it. After it the dc records at tt hold no
     such decision beyond 20 mV (3 to 6 of 256 within it, against 13 to 18 before), agree with
     the model for 42 to 100 decisions instead of 7 to 34, and a 40-clock run at default tolerances keeps every decision of a reltol = 1e-4
     run (the old circuit lost it after 20). The sine record at tt now reads 47.34 dB; the model on

@@ -86,18 +86,9 @@ that carries the SNDR rows reads 2.3 dB lower on this record (failure notes, ent
 
 The phases bench runs at every corner of signoff/sdm.toml, and two project rows hold pc's rise
 inside the gap before Φ1: `pc_lead` (pc up at least 1 ns before p1) and `pc_lag` (pc up at least
-0.3 ns after p2d falls). The crossings table carries the same two rows. From `signoff sim
-signoff/sdm.toml phases` at each corner on commit dd5bdc3 (schematic, the hd cells with their
-junction estimate):
-
-| corner | pc_lag (ns) | pc_lead (ns) |
-|---|---|---|
-| tt | 0.803 | 1.863 |
-| ss_cold | 0.537 | 1.467 |
-| ss_hot | 0.605 | 1.649 |
-| ff_cold | 0.553 | 1.319 |
-
-The bench takes 38 to 44 s of wall time a corner (one thread, two runs at once on this host).
+0.3 ns after p2d falls). The crossings table carries the same two rows, and the README's results
+table gives their figures at the four corners from the CI run that it names. The bench takes 38
+to 44 s of wall time a corner (one thread, two runs at once on this host, commit dd5bdc3).
 
 `tests/test_logic_netlist.py` compares netlist/logic.spice with logic/sdm_logic.sv instance by
 instance: the same names, the same cell, and every pin on the same net, with the netlist's
@@ -106,9 +97,9 @@ the RTL are matched to the netlist's dfrtp instances by the register they drive.
 of either file (a moved net, swapped pins, a missing instance, another cell, a flop on another
 clock) are reported, and a line that the comparison can't read fails it.
 
-The planted fault `pc_early` moves the comparator clock's gate from the delay line's tap l5 to
-l8, which every RTL bench would pass. On a patched copy pc then leads p1 by 0.447 ns at ff_cold
-and 0.631 ns at tt, so `pc_lead` fails (same bench, same commit).
+The planted fault `pc_early` moves the comparator clock's gate from lc to the delay line's tap
+l5, which every RTL bench would pass. On a patched copy at commit e3b6859 pc then leads p1 by
+0.61 ns at ff_cold and 0.80 ns at tt (phases bench), so `pc_lead` fails.
 
 ## The decimator pair
 
