@@ -13,7 +13,8 @@ The whole modulator runs on transistors at every corner, alone and as the I/Q pa
 receiver (`netlist/sdm_iq.spice`: two whole channels sharing supply, clock, reset, references
 and vcm). Its first integrator (bias, ota1 and the int1_caps array) is drawn, passes DRC and LVS
 and is simulated from its extraction in every bench; int2, the comparator, the DACs and the
-logic are still schematics (the logic from the kit's hd cells with estimated junctions). A
+logic are still schematics (the logic from the kit's hd cells as Magic extracts them from the
+kit's own layouts at build time). A
 real-number model takes its parameters from block decks at each corner, is held against the
 transistors state by state, carries the SNDR rows and gives the pair's I/Q matching. The logic
 has synthesisable RTL, a self-checking bench, a reset test and a pass through the kit's OpenROAD
@@ -36,8 +37,8 @@ and one crossing.
     v2[n+1] = (1 - eps2) v2 + c1 v1 - b2 y     c1 = 13/13, b2 = 4/13, eps2 = 1/13
     y = sign(v2)
 
-The comparator decides in the non-overlap gap before Φ1 (pc rises 0.54 to 0.80 ns after Φ2d ends),
-on a v2 that is held and settled. One block a file in `netlist/` (bias, ota1, int1_caps, ota2,
+The comparator decides in the non-overlap gap before Φ1 (pc rises after Φ2d ends and at least
+1 ns before Φ1, the rows pc_lag and pc_lead below), on a v2 that is held and settled. One block a file in `netlist/` (bias, ota1, int1_caps, ota2,
 int2_caps, dac, comp, logic; the wrappers int1, int2, the top sdm and the pair sdm_iq only
 connect them); the drawn core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
 product's measurement scripts are in `sdm/`; the error budget is `budget/budget.py`; the
@@ -212,7 +213,7 @@ Wall times on this 8-core machine:
 | `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 20 s, ota1_ac 5 s, gres 45 s, startup 3 min, iq 4 min, model 7 min, dc 26 to 29 min, sine 32 min |
 | `make sine-long` | the 4096-decision sine record at tt beside the model | 3 hours, measured before the charge tolerance of failure note 50, which makes a clock about 1.9 times dearer |
 | `make crosstalk` | the I/Q pair at tt, a tone on I and a DC input on Q: the tone's line in Q's bitstream | 80 minutes |
-| `make design` | ron, phases and ota2_dc at the four corners | 10 minutes |
+| `make design` | ron, ota2_dc and phases at the four corners | 10 minutes |
 | `make crossings` | each block's shortest bench at the crossings, doc/crossings.md | 7 minutes |
 | `make layout`, `make layout-png` | the drawn core's GDS; its pictures | seconds |
 | `make model` | the real-number model's binary (Verilator) | 15 seconds |
@@ -221,11 +222,12 @@ Wall times on this 8-core machine:
 | `make cic-flow` | the decimator pair through the kit's OpenROAD flow, its routed netlist against the RTL and its power at tt | 2 minutes |
 | `make budget` | the error budget, doc/budget.md (model arithmetic) | 6 minutes on 5 cores |
 | `make datasheet RUN="..." XTALK_RUN="..."` | doc/datasheet.md from the last whole signoff run and the last `make crosstalk` | seconds |
-| `make hd-cells` | netlist/hd_cells.spice from the kit's cells | seconds |
+| `make hd-cells` | build/hd_cells/hd_cells.spice, the logic's cells extracted by Magic from the kit's layouts (generated at build time, not committed; every target that simulates the logic makes it first) | seconds |
 | `make help` | every target with its time | |
 
-The benches: signoff/sdm.toml lists gres, ota1_dc, ota1_ac, ota1_settle, ota2_ac, comp, startup,
-sine, dc, model, logic_tb, logic_reset, flow, iq, cic_tb, cic_reset and cic_flow; benches/design.toml ron, phases and ota2_dc;
+The benches: signoff/sdm.toml lists gres, ota1_dc, ota1_ac, ota1_settle, ota2_ac, comp, phases,
+startup, sine, dc, model, logic_tb, logic_reset, flow, iq, cic_tb, cic_reset and cic_flow;
+benches/design.toml ron and ota2_dc;
 benches/crossings.toml the crossings' benches; benches/long.toml sine_long and crosstalk;
 benches/demo.toml demo. The decks capunit, ota1_noise, ota2_noise and ota2_settle are the model's
 block decks and run inside `make sim BENCH=model`; dc.sp, dc_iq.sp (the pair), sine.sp and
@@ -264,7 +266,8 @@ simulations one after another, since signoff counts it as one core.
   circuit), with the 45 dB row's worst case and its margin at each corner.
 - `doc/design_review.rst`: the review table, one row a design-review finding (R1 to R10 of the
   plan, F1 to F4 of the first cut, F5 to F11 of the drawn core, the model and the logic, P1 to
-  P6 of the plan for the Q channel and the decimator) with its test or run and result, and the
+  P6 of the plan for the Q channel and the decimator, F12 to F16 of the comparator's decision,
+  the logic's cells and the records) with its test or run and result, and the
   cases of the second review of the plan.
 - `doc/failures.md`: each design failure met, with cause and fix.
 - `doc/img/`: the plots that the documents show (generated).
