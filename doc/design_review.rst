@@ -3,7 +3,8 @@ Design review
 
 The project's one review document: the review table (the design review of the plan, findings R1
 to R10, the design review of the first cut, F1 to F4, of the drawn core, the model and the
-logic, F5 to F11, and of the plan for the Q channel and the decimator, P1 to P6), each finding with the test or run in
+logic, F5 to F11, of the plan for the Q channel and the decimator, P1 to P6, and of the comparator's decision, the
+logic's cells and the records, F12 to F16), each finding with the test or run in
 this project that answers it and its result; then the cases of the second review of the plan.
 
 Review table
@@ -132,6 +133,26 @@ figures, extracted where the first integrator is drawn.
      - "each channel's DC gain is exactly 1/FS" was false
      - reworded in the design notes and the datasheet: the transfer is the same in both channels and slightly compressive at DC; the dc bench reads both channels of the pair from one run
      - whole modulator with int1 extracted, CI of 41beb92: I at +0.5 FS reads 0.48438 and Q at −0.5 FS −0.48438 at all four corners, 1.56 % FS each, the model's means on the same inputs equal (agreement 0.00 % FS)
+   * - F12
+     - no row could see the comparator's errors at their size
+     - ``comp`` drives the comparator from int2 (ota2 with its bias, CMFB and int2_caps, int1's Cg branch) and prints ``resolution_mv``, the least \|v2\| decided right after either previous decision, with a time-point grid of 50 ps across the tested decision; the dc bench runs that deck at its own corner and ``decision_sign`` counts decisions against v2 read just before pc rises beyond that resolution (``dc.margin_mv``); the 33bac02 errors rerun at reltol 1e-4 and chgtol 1e-15 (failure notes, entry 56); the model at tt with a comparator offset of the old errors' size; the test records regenerated from the dc bench at tt
+     - schematic, ``comp`` on the h2 branch of this issue: 0.0095 / 0.0086 / 0.0066 / 0.012 mV at tt / ss_cold / ss_hot / ff_cold, about the bisection's step; the 33bac02 errors (decisions 116, 155, 202 of −0.5 FS and 100 of +0.5 FS at tt) were the integration's: at reltol 1e-4 and at chgtol 1e-15 every decision has v2's sign and the kickback (8–9 mV) comes after the latch has resolved; model at tt: 45.90 dB peak with no offset, 46.10–46.18 dB with ±0.36 or ±3.4 mV, so the loop tolerates errors of that size; CI figures in the README's results table. The trajectory misses that the finding quoted were closed before this review by entry 50's charge tolerance (failure notes, entry 48); the row is met at every corner
+   * - F13
+     - the logic's cells were faster than the kit's own
+     - ``sdm/hd_cells.py`` extracts the kit's cell layouts with Magic (capacitance only) from copies in build/hd_cells at build time, checks every cell's pins and devices against the kit's SPICE, and every bench that simulates the logic includes the result (not committed); ``tests/test_hd_cells.py`` holds dlygate4sd3_1's SPICE delay at tt to the kit's Liberty within 10 %; phases, the flow's gap simulation and ``make crossings`` rerun; the delay line mended (failure notes, entry 55)
+     - dlygate4sd3_1 at 0.053 ns input transition and 3.38 fF: 0.576 / 0.578 ns extracted against the Liberty's 0.543 / 0.557 ns (the junction estimate 0.425 / 0.430 ns); on the old line the extracted cells gave 4.03 ns of non-overlap at tt and a 1.52 ns bottom-plate delay at ss_hot; the line became D1 = sd3 + sd1, D2 = four sd3, pc through an sd1 after the first sd3 of D2: every gap 1.72–3.87 ns at the corners and crossings (sf −40 C 1.7 V 3.867 ns, so ``crossing:sf_cold_lv`` left pending), bottom-plate delays 0.62–1.16 ns, window ≥ 73.1 ns, routed least gap 1.704 ns at ff_cold (``make crossings`` and ``make flow`` on commit 50de069, doc/crossings.md)
+   * - F14
+     - two locked rows stood nowhere
+     - ``signoff/pending`` lists the undrawn blocks under the keys ``int2`` and ``comp``, each naming its limits file and locked row, until their configurations exist
+     - CI prints both rows; they go when the next issue draws the blocks and adds signoff/int2.toml and signoff/comp.toml
+   * - F15
+     - pc's timing was held by no row, and nothing tied the netlist to the RTL
+     - the phases bench in signoff/sdm.toml with the project rows ``pc_lead`` (at least 1 ns) and ``pc_lag`` (at least 0.3 ns) at every corner, the same rows at the crossings; ``tests/test_logic_netlist.py`` compares netlist/logic.spice with logic/sdm_logic.sv instance by instance (cell and the net of every pin, with mutated copies of either file); the planted fault ``pc_early`` (pc's gate on l5 instead of lc, aimed at ``spec:pc_lead``)
+     - on a patched copy at commit e3b6859, pc_lead reads 0.61 ns at ff_cold and 0.80 ns at tt; the rows' figures at the four corners and the fault's verdict in the CI run are in the README; the crossings in doc/crossings.md
+   * - F16
+     - records disagreed
+     - each figure given once, from one named run: pc's lead and lag in the README's results table (the CI run), which the design notes, the verification notes and the logic's netlist refer to; failure note 43 names the circuit its own figures came from (bb863a0); the trajectory offset of pending's old row is gone with the row (failure note 48 keeps its own fit); the README quotes the int1 verdict line of the CI run it names, with the lock beside the clone
+     - read in the README, the design notes, the verification notes, failure note 43 and the logic's netlist
 
 Second review of the plan
 -------------------------
