@@ -160,6 +160,8 @@ let pre = 150m
 let ntrip = 0
 let trip1 = 0
 let trip0 = 0
+let v1trip1 = 0
+let v1trip0 = 0
 let lo = 0
 let hi = 0
 let vlo = 0
@@ -202,8 +204,10 @@ while ntrip lt 2
   end
   if ntrip eq 0
     let trip1 = (vlo + vhi)/2
+    let v1trip1 = (lo + hi)/2
   else
     let trip0 = (vlo + vhi)/2
+    let v1trip0 = (lo + hi)/2
   end
   let pre = -pre
   let ntrip = ntrip + 1
@@ -223,10 +227,12 @@ echo "offset_mv = $&offset_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "resolution_mv = $&resolution_mv"
 echo "v2_cm_v = $&v2cm"
-* --- decision time and current: v1 = vos -/+ 10 mV, the sign changing at each p2's middle,
-*     so y rises in cycle 4 and falls in cycle 5
-let hp = vos/2
-let hn = -vos/2
+* --- decision time and current: v1 = its trip level -/+ 10 mV, the sign changing at each p2's
+*     middle, so y rises in cycle 4 and falls in cycle 5. The trip is taken in v1, not in v2:
+*     under mismatch OTA2's own offset moves v2 off c1 v1 by more than the 10 mV
+let v1os = (v1trip1 + v1trip0)/2
+let hp = v1os/2
+let hn = -v1os/2
 alter @vv1p[pwl] = [ 0 $&hp 2u $&hp ]
 alter @vv1n[pwl] = [ 0 $&hn 2u $&hn ]
 alter @vsqp[pulse] = [ -5m 5m $&tsq 1n 1n 155.25n 312.5n ]

@@ -376,9 +376,12 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     read 0.36 mV at ff_cold. decision_sign counts beyond that resolution at its own corner, on
     v2 read just before pc rises, because v2 in Φ1 differs from v2 in the gap by up to 0.4 mV.
     Errors of the old size would not matter to the loop: the model at tt peaks at 45.90 dB with
-    no comparator offset and at 46.10 to 46.18 dB with ±0.36 or ±3.4 mV. Runs: dc at tt on
-    65dcb8f, the two records at 33bac02's settings and the reruns, comp at the four corners,
-    the model at tt.
+    no comparator offset and at 46.10 to 46.18 dB with ±0.36 or ±3.4 mV. The new bench's first
+    cut set its decision-time input at the trip read in v2 ±10 mV of v1, and under mismatch
+    OTA2's own offset moved v2 off c1 v1 by more than that: sample 1 of three at tt never
+    decided, so comp_offset had no value. Fix: the decision-time run centres v1 on the trip
+    found in v1. Runs: dc at tt on 65dcb8f, the two records at 33bac02's settings and the
+    reruns, comp at the four corners and three mismatch samples at tt, the model at tt.
 57. **pc's timing was held by no row** (review F15). The phases bench printed pc's lead over
     p1 and its lag after p2d, but no row bound them, and nothing tied netlist/logic.spice to
     logic/sdm_logic.sv: a one-token slip of pc's gate onto a later tap of the delay line passed
