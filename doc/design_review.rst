@@ -136,7 +136,7 @@ figures, extracted where the first integrator is drawn.
    * - F12
      - no row could see the comparator's errors at their size
      - ``comp`` drives the comparator from int2 (ota2 with its bias, CMFB and int2_caps, int1's Cg branch) and prints ``resolution_mv``, the least \|v2\| decided right after either previous decision, with a time-point grid of 50 ps across the tested decision; the dc bench runs that deck at its own corner and ``decision_sign`` counts decisions against v2 read just before pc rises beyond that resolution (``dc.margin_mv``); the 33bac02 errors rerun at reltol 1e-4 and chgtol 1e-15 (failure notes, entry 56); the model at tt with a comparator offset of the old errors' size; the test records regenerated from the dc bench at tt
-     - schematic, ``comp`` on the h2 branch of this issue: 0.0095 / 0.0086 / 0.0066 / 0.012 mV at tt / ss_cold / ss_hot / ff_cold, about the bisection's step; the 33bac02 errors (decisions 116, 155, 202 of −0.5 FS and 100 of +0.5 FS at tt) were the integration's: at reltol 1e-4 and at chgtol 1e-15 every decision has v2's sign and the kickback (8–9 mV) comes after the latch has resolved; model at tt: 45.90 dB peak with no offset, 46.10–46.18 dB with ±0.36 or ±3.4 mV, so the loop tolerates errors of that size; CI figures in the README's results table. The trajectory misses that the finding quoted were closed before this review by entry 50's charge tolerance (failure notes, entry 48); the row is met at every corner
+     - schematic, ``comp`` on the h2 branch of this issue: 0.0095 / 0.0086 / 0.0066 / 0.012 mV at tt / ss_cold / ss_hot / ff_cold, about the bisection's step; the 33bac02 errors (decisions 116, 155, 202 of −0.5 FS and 100 of +0.5 FS at tt) were the integration's: at reltol 1e-4 and at chgtol 1e-15 every decision has v2's sign and the kickback (8–9 mV) comes after the latch has resolved; model at tt: 45.90 dB peak with no offset, 46.10–46.18 dB with ±0.36 or ±3.4 mV, so the loop tolerates errors of that size; in the CI run of 45fe38f ``decision_sign`` reads 0 at every corner against the resolution that the dc bench read at its own corner (the README's results table), and a comparator deck with three mismatch samples at tt found and fixed a bench fault (failure notes, entry 56). The trajectory misses that the finding quoted were closed before this review by entry 50's charge tolerance (failure notes, entry 48); the row is met at every corner
    * - F13
      - the logic's cells were faster than the kit's own
      - ``sdm/hd_cells.py`` extracts the kit's cell layouts with Magic (capacitance only) from copies in build/hd_cells at build time, checks every cell's pins and devices against the kit's SPICE, and every bench that simulates the logic includes the result (not committed); ``tests/test_hd_cells.py`` holds dlygate4sd3_1's SPICE delay at tt to the kit's Liberty within 10 %; phases, the flow's gap simulation and ``make crossings`` rerun; the delay line mended (failure notes, entry 55)
@@ -148,7 +148,7 @@ figures, extracted where the first integrator is drawn.
    * - F15
      - pc's timing was held by no row, and nothing tied the netlist to the RTL
      - the phases bench in signoff/sdm.toml with the project rows ``pc_lead`` (at least 1 ns) and ``pc_lag`` (at least 0.3 ns) at every corner, the same rows at the crossings; ``tests/test_logic_netlist.py`` compares netlist/logic.spice with logic/sdm_logic.sv instance by instance (cell and the net of every pin, with mutated copies of either file); the planted fault ``pc_early`` (pc's gate on l5 instead of lc, aimed at ``spec:pc_lead``)
-     - on a patched copy at commit e3b6859, pc_lead reads 0.61 ns at ff_cold and 0.80 ns at tt; the rows' figures at the four corners and the fault's verdict in the CI run are in the README; the crossings in doc/crossings.md
+     - on a patched copy at commit e3b6859, pc_lead reads 0.61 ns at ff_cold and 0.80 ns at tt; in the CI run of 45fe38f both rows are met at the four corners (figures in the README's results table) and the faults check catches ``pc_early`` (6 of 6 faults); the crossings in doc/crossings.md
    * - F16
      - records disagreed
      - each figure given once, from one named run: pc's lead and lag in the README's results table (the CI run), which the design notes, the verification notes and the logic's netlist refer to; failure note 43 names the circuit its own figures came from (bb863a0); the trajectory offset of pending's old row is gone with the row (failure note 48 keeps its own fit); the README quotes the int1 verdict line of the CI run it names, with the lock beside the clone

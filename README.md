@@ -22,7 +22,7 @@ flow, and so has the CIC decimator pair that turns the two bitstreams into 8-bit
 1.6 MS/s. In the CI run below, signoff/int1.toml ends in `SIGNOFF PASS` and signoff/sdm.toml in
 `SIGNOFF OPEN`: every row of the specification is met at every corner, and `signoff/pending`
 holds the decimator pair's power against the plan's budget (a project row), CI's run-time aim
-and one crossing.
+and the two blocks not drawn yet.
 
 ## Block diagram
 
@@ -63,51 +63,52 @@ and gives one word a channel every four clocks, flagged by one valid pulse:
 
 ## Results
 
-Figures from `signoff run` in the CI run of commit e96077a (`bash .ci/run` on a clean clone with
-an empty HOME, 8 cores: signoff's `spec/values.csv` and the bench logs; the commits after it
-change documents, the datasheet generator, the reason text of pending's run-time row, the
-decimator benches' comments, and one helper for both reset tests' unit tests with the SNDR step
-of `logic/bench.py` moved into its bench table, same output; these were run by `make test` and
-the four logic benches, not by a second CI run). Its last lines: `SIGNOFF PASS int1: 6 passed; not
-applicable: lef, rebuilt, goals` and `SIGNOFF OPEN sdm (not signed off): 2 passed; open: spec;
-not applicable: ...` (exit 0), the five planted faults caught. Every figure of the rows that
-were there before is the same as in the CI run of 41beb92 (values.csv equal). Only a `SIGNOFF
-PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`. `doc/datasheet.md` holds every row at every corner
-from the same run. Sources: **model**, the real-number model with its parameters from block
-decks at that corner; **whole modulator, int1 extracted**, a transistor bench of the whole
-modulator (one channel, or the I/Q pair where the row says so) in which bias, ota1 and int1_caps
-are their extracted layout (Magic, capacitance only) and int2, the comparator, the DACs and the
-logic are schematics; **extracted**, every cell of the bench extracted; **schematic**; **RTL**;
-**routed logic**. Corners: tt 1.8 V 27 C; ss_cold 1.7 V −40 C; ss_hot 1.7 V 85 C; ff_cold 1.9 V
-−40 C.
+Figures from `signoff run` in the CI run of commit 45fe38f (`bash .ci/run` on a clean clone with
+an empty HOME and the shared folder beside it, 8 cores: signoff's `spec/values.csv` and the bench
+logs; the commits after it change only documents). Its last lines: `SIGNOFF PASS int1: 6 passed;
+not applicable: lef, rebuilt, goals` (the lock check ran, because the shared lock stood beside the
+clone) and `SIGNOFF OPEN sdm (not signed off): ...` (exit 0), with the six planted faults caught. Only a `SIGNOFF
+PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+`doc/datasheet.md` holds every row at every corner from the same run. Sources: **model**, the
+real-number model with its parameters from block decks at that corner; **whole modulator, int1
+extracted**, a transistor bench of the whole modulator (one channel, or the I/Q pair where the
+row says so) in which bias, ota1 and int1_caps are their extracted layout (Magic, capacitance
+only), the logic's hd cells are the kit's layouts extracted by Magic, and int2, the comparator
+and the DACs are schematics; **extracted**, every cell of the bench extracted; **schematic**;
+**RTL**; **routed logic**. Corners: tt 1.8 V 27 C; ss_cold 1.7 V −40 C; ss_hot 1.7 V 85 C;
+ff_cold 1.9 V −40 C.
 
 | figure (bench) | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 46.12 | 46.16 | 45.88 | 46.08 |
+| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 45.88 | 46.00 | 45.85 | 45.87 |
 | SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | whole modulator, int1 extracted | 46.99 (model on the same input: 43.27) | | | |
 | bitstream mean error at +0.5 FS, 256 decisions, I of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
 | bitstream mean error at −0.5 FS, 256 decisions, Q of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
 | model against transistors, largest bitstream-mean difference over three inputs (dc) | ≤ 1.5 % FS | model and whole modulator | 0.00 | 0.00 | 0.00 | 0.00 |
-| model against transistors, RMS state difference before the first differing decision (dc, project row) | ≤ 2 % | model and whole modulator | 0.63 | 0.35 | 0.28 | 1.63 |
-| decisions against the held v2 beyond 20 mV, three records (dc, project row) | 0 | whole modulator, int1 extracted | 0 | 0 | 0 | 0 |
-| supply current while converting, IBIAS included, one channel at +0.25 FS (dc) | ≤ 250 µA at tt | whole modulator, int1 extracted | 126.0 | 121.8 | 129.6 | 126.9 |
-| supply current of the pair, both IBIAS included (dc, printed) | reported | I/Q pair, int1 extracted | 252.2 | 243.8 | 259.3 | 253.9 |
-| image rejection of the pair at 32.3 kHz, least of five pairs of gres mismatch draws (iq, project row) | ≥ 60 dB at tt | model | 67.11 (gain error 0.0042 dB, phase error 0.042°) | | | |
-| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | whole modulator, int1 extracted | 8.7 | 7.7 | 8.7 | 9.2 |
+| model against transistors, RMS state difference before the first differing decision (dc, project row) | ≤ 2 % | model and whole modulator | 0.76 | 0.46 | 0.32 | 1.98 |
+| decisions against the v2 they were taken on (read just before pc rises) beyond the comparator's resolution, three records (dc, project row) | 0 | whole modulator, int1 extracted | 0 | 0 | 0 | 0 |
+| comparator resolution: least \|v2\| decided right after either previous decision, on int2's outputs (the comp deck that dc runs; decision_sign's margin) | reported | schematic | 0.0095 mV | 0.0086 mV | 0.0066 mV | 0.012 mV |
+| comparator decision time at 10 mV on int2's outputs, pc to y (the comp deck that dc runs) | reported | schematic | 0.85 ns | 1.16 ns | 1.06 ns | 0.71 ns |
+| supply current while converting, IBIAS included, one channel at +0.25 FS (dc) | ≤ 250 µA at tt | whole modulator, int1 extracted | 126.5 | 122.2 | 128.3 | 127.4 |
+| supply current of the pair, both IBIAS included (dc, printed) | reported | I/Q pair, int1 extracted | 253.1 | 244.5 | 256.7 | 255.0 |
+| image rejection of the pair at 32.3 kHz, least of five pairs of gres mismatch draws (iq, project row) | ≥ 60 dB at tt | model | 66.83 (gain error 0.0049 dB, phase error 0.041°) | | | |
+| start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | whole modulator, int1 extracted | 8.7 | 7.7 | 8.7 | 8.7 |
 | resonator g, signed (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012723 | 0.012736 | 0.012727 | 0.012705 |
 | g over 20 mismatch samples at tt (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012702–0.012737 | | | |
 | OTA1 phase margin in its Φ2 network (ota1_ac; int1.toml's ota1_pm_drawn) | ≥ 60° | extracted | 98.4 | 107.5 | 105.1 | 93.6 |
 | OTA1 least gain over ±0.5 V (ota1_dc) | ≥ 50 dB | extracted | 69.6 | 71.0 | 68.4 | 68.6 |
 | OTA1 settling error, largest step (ota1_settle, int2 as load) | ≤ 0.2 % | int1 extracted, int2 schematic | 4.4e-04 | 4.8e-03 | 4.4e-04 | 1.3e-04 |
 | OTA2 phase margin in its Φ2 network (ota2_ac) | ≥ 45° | schematic | 95.5 | 108.6 | 100.3 | 92.6 |
-| comparator offset, σ over 20 mismatch samples at tt (comp) | reported | schematic | 4.88 mV | | | |
-| comparator offset that the model takes, mismatch draw seed 1 (model's comp deck) | reported | schematic | 0.89 mV | 0.81 mV | 1.22 mV | 0.56 mV |
+| comparator offset, σ over 20 mismatch samples at tt, on int2's outputs (comp) | reported | schematic | 4.95 mV | | | |
+| comparator offset that the model takes, mismatch draw seed 1 (model's comp deck) | reported | schematic | −4.65 mV | −3.38 mV | −5.29 mV | −3.82 mV |
 | int1_caps area (int1_area) | reported | drawn | 11328 µm² | | | |
 | logic bench failures (logic_tb, around the model) | 0 | RTL | 0 (runs once) | | | |
 | unknown or wrong outputs under reset (logic_reset, Icarus) | 0 | RTL | 0 (runs once) | | | |
 | routing and antenna violations (flow) | 0 | routed logic | 0 | | | |
-| worst setup / hold slack, slow and fast Liberty, 5 % derate (flow) | ≥ 0 ns | routed logic | 2.881 / 69.418 | | | |
-| least phase gap of the routed generator at ff_cold, real loads (flow, project row) | ≥ 1.5 ns | routed logic, int1 extracted | 1.788 | | | |
+| worst setup / hold slack, slow and fast Liberty, 5 % derate (flow) | ≥ 0 ns | routed logic | 1.852 / 72.976 | | | |
+| least phase gap of the routed generator at ff_cold, real loads (flow, project row) | ≥ 1.5 ns | routed logic, int1 extracted | 1.643 (pc's lead over p1 1.366 ns, lag after p2d 0.449 ns) | | | |
+| comparator clock ahead of p1, pc rising to p1 rising (phases, project row) | ≥ 1 ns | schematic, hd cells extracted | 1.728 | 1.237 | 1.434 | 1.282 |
+| comparator clock after p2d, p2d falling to pc rising (phases, project row) | ≥ 0.3 ns | schematic, hd cells extracted | 0.740 | 0.641 | 0.666 | 0.527 |
 | decimator pair bench failures: words against the direct convolution, valid, integrators against their running sums (cic_tb, around two models) | 0 | RTL | 0 (runs once) | | | |
 | decimators' SNDR, −2.5 dBFS tone, 65536 decisions of the ideal loop: bitstream → words with the droop divided out, I and Q (cic_tb, printed) | reported | model and RTL | 46.38 → 46.26, 46.45 → 46.36 dB | | | |
 | decimator pair: unknown or wrong outputs under reset (cic_reset, Icarus) | 0 | RTL | 0 (runs once) | | | |
@@ -119,8 +120,10 @@ logic are schematics; **extracted**, every cell of the bench extracted; **schema
 
 Open (`signoff/pending`, each with its figure and reason): the decimator pair's power, 44.9 µW
 against the plan's 40 µW after three recorded attempts (failure notes, entry 52); CI's run time
-against its 30-minute aim; and the crossing sf −40 C 1.7 V, where one non-overlap gap reads
-4.013 ns against the plan's 4 ns (failure notes, entry 49).
+against its 30-minute aim; and the two blocks not drawn yet, int2 and the quantiser, whose locked
+rows (`signoff/int2.limits.toml`, `signoff/comp.limits.toml`) wait for their configurations. The
+crossings (`make crossings` on commit 50de069, doc/crossings.md) meet every bound since the
+logic's cells are extracted (failure notes, entry 55).
 
 The pair's crosstalk is a long record and runs outside CI (`make crosstalk`, the pair on
 transistors at tt with int1 extracted, on the circuit and decks of commit ea1ab49): with a
@@ -148,27 +151,22 @@ the model's kT/C and OTA noise are estimates (.noise).
 
 The model bench's sweep at each corner in the same CI run (model; parameters from that corner's
 block runs, the comparator's offset from mismatch draw seed 1; plotted by `doc/datasheet.py`,
-generated file). The peak-SNDR rows rest on it: 46.12 dB at tt, 46.16 dB at ss_cold, 45.88 dB at
-ss_hot and 46.08 dB at ff_cold, each at −2.5 dBFS: 0.88 dB over the 45 dB row at its worst.
+generated file). The peak-SNDR rows rest on it (the results table): 0.85 dB over the 45 dB row at
+its worst, ss_hot.
 
-Run time: the CI run above took 57.4 minutes of wall time and 291.4 CPU minutes on 8 cores
+Run time: the CI run above took 44.8 minutes of wall time and 236.5 CPU minutes on 8 cores
 (`/usr/bin/time`: real, and user plus system), with nothing else running. The sine record at tt
-(1092 clocks in one ngspice thread, after its block decks) ended at minute 50.6; the dc bench's
-runs ended at 47.8 (tt), 47.4 (ss_cold), 41.1 (ss_hot) and 51.1 (ff_cold) minutes, so the one at
-ff_cold ended 0.5 minutes after the record, and the planted faults took 6.3 minutes after that
-(cd_uncrossed's model runs all of it; the decimator's fault 0.2 minutes). The decimator pair's
-benches ran beside the others from minute 12.3: cic_tb and cic_reset in 0.2 minutes, cic_flow in
-2.2. ngspice's own counts a clock: the sine record 1607 Newton iterations and 383 time points
-(2.67 s of CPU); one channel in dc 1377 to 1707 iterations and 327 to 393 time points (2.22 to
-3.01 s); the pair 1425 to 1733 and 340 to 397 (6.46 to 7.88 s). The charge tolerance that keeps
-the logic's flops right (failure notes, entry 50) costs about 2.9 times the time points a clock,
-and the pair costs nearly three channels (entry 51), so the dc bench at a corner costs about as
-much as the sine record. Earlier CI runs with the same counts: 41beb92, 50.9 minutes and 273.6
-CPU minutes (the sine record 2.45 s a clock, dc at tt and ff_cold 0.1 and 1.1 minutes after the
-record); 85fe9a9, 41.4 minutes and 214.7 CPU minutes on a less loaded host (2.01 s a clock, dc at
-ff_cold 0.7 minutes after the record). The seconds depend on the host's load; the counts do not.
-The aim of 30 minutes and 200 CPU minutes is missed and listed in `signoff/pending`. `make demo`
-takes 10 minutes on 3 cores; `doc/verification.md` gives each bench's share.
+(1092 clocks in one ngspice thread, after its block decks) ended at minute 32.6; the dc bench's
+runs ended at 30.4 (tt), 28.7 (ss_cold), 25.7 (ss_hot) and 30.1 (ff_cold) minutes, and the
+planted faults took 12.1 minutes after the last bench (cd_uncrossed's model runs, whose block
+decks now include the comparator on int2's outputs; pc_early 2.1 minutes). ngspice's own counts
+a clock: the sine record 1330 Newton iterations and 324 time points (1.60 s of CPU); one channel
+in dc 1176 to 1437 iterations and 286 to 340 time points (1.31 to 1.75 s); the pair 1163 to 1467
+and 280 to 346 (3.51 to 4.08 s). With the logic's cells extracted the sine record takes 17 %
+fewer iterations a clock than in the CI run of e96077a (1607 and 383), which took 57.4 minutes
+and 291.4 CPU minutes. The seconds depend on the host's load; the counts do not. The aim of 30
+minutes and 200 CPU minutes is missed and listed in `signoff/pending`. `make demo` takes 10
+minutes on 3 cores; `doc/verification.md` gives each bench's share.
 
 ### Run-time changes, before and after
 
@@ -208,9 +206,9 @@ Wall times on this 8-core machine:
 |---|---|---|
 | `make setup` | the Python packages that the scripts and tests import | under a minute |
 | `make demo` | the main job (above) | 10 minutes (3 cores) |
-| `make check` | the tests (above); what `.ci/run` calls | 41 to 57 minutes on 8 cores (CI runs above) |
+| `make check` | the tests (above); what `.ci/run` calls | 45 minutes on 8 cores (CI run above) |
 | `make test` | unit tests of the scripts, the model and the logic | 25 seconds |
-| `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 20 s, ota1_ac 5 s, gres 45 s, startup 3 min, iq 4 min, model 7 min, dc 26 to 29 min, sine 32 min |
+| `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 2 min, phases 40 s, ota1_ac 5 s, gres 45 s, startup 3 min, iq 4 min, model 7 min, dc 26 to 29 min, sine 32 min |
 | `make sine-long` | the 4096-decision sine record at tt beside the model | 3 hours, measured before the charge tolerance of failure note 50, which makes a clock about 1.9 times dearer |
 | `make crosstalk` | the I/Q pair at tt, a tone on I and a DC input on Q: the tone's line in Q's bitstream | 80 minutes |
 | `make design` | ron, ota2_dc and phases at the four corners | 10 minutes |

@@ -152,6 +152,8 @@ from the run folders' file times (wall minutes a bench run).
 | commit cbc35af (the logic's cells with their junction estimate; about 20 CPU minutes of other simulations beside it in its first 25 minutes) | 68.2 | 383 | sine, 63.9 minutes, started at once |
 | commit 85fe9a9 (the I/Q pair in dc, chgtol 1e-15, command benches one run at a time) | 41.4 | 214.7 | sine, 37.9 minutes with its block decks after the record (ended 36.5 minutes in); dc at ff_cold 37.2 |
 | commit 41beb92 (the sine bench's block decks before its record; a more loaded host) | 50.9 | 273.6 | dc at ff_cold, 47.1 minutes; the sine record ran from 1.5 to 46.0 minutes |
+| commit e96077a (the decimator pair) | 57.4 | 291.4 | dc at ff_cold, ended 51.1 minutes in; the sine record ended at 50.6 |
+| commit 45fe38f (the logic's cells extracted, the comparator's deck on int2's outputs, the phases bench in the sign-off) | 44.8 | 236.5 | the sine record, ended 32.6 minutes in; dc ended at 25.7 to 30.4; the planted faults 12.1 minutes after the last bench |
 
 Wall minutes a run in the CI run of 41beb92, from the run folders (several runs at once on
 8 cores; each command bench runs its simulations one after another):
@@ -200,6 +202,9 @@ and `cpu_s_per_clock`), the whole modulator with bias, ota1 and int1_caps extrac
 | dc, one channel, CI of 85fe9a9 | tt / ss_cold / ss_hot / ff_cold | 1615 / 1588 / 1377 / 1707 | 387 / 373 / 327 / 393 | 2.18 / 2.13 / 1.84 / 2.36 (machine full) |
 | dc, the I/Q pair, CI of 85fe9a9 | tt / ss_cold / ss_hot / ff_cold | 1627 / 1605 / 1425 / 1733 | 388 / 374 / 340 / 397 | 5.17 / 4.89 / 4.43 / 5.60 (machine full) |
 | dc, the I/Q pair before the charge tolerance (signoff sim, working tree) | tt | 746 | 138 | 2.29 (two other simulations beside it) |
+| sine, CI of 45fe38f (the logic's cells extracted by Magic) | tt | 1330 | 324 | 1.60 (machine full) |
+| dc, one channel, CI of 45fe38f | tt / ss_cold / ss_hot / ff_cold | 1332 / 1277 / 1176 / 1437 | 327 / 308 / 286 / 340 | 1.75 / 1.62 / 1.31 / 1.75 (machine full) |
+| dc, the I/Q pair, CI of 45fe38f | tt / ss_cold / ss_hot / ff_cold | 1332 / 1326 / 1163 / 1467 | 324 / 316 / 280 / 346 | 4.08 / 3.88 / 3.51 / 4.07 (machine full) |
 
 With the charge tolerance of 1e-15 C (entry 50) a clock takes about 2.2 times the iterations
 and 2.9 times the time points at tt, but the cold corners no longer cost much more than tt. The
