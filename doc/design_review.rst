@@ -148,7 +148,7 @@ figures, extracted where the first integrator is drawn.
    * - F15
      - pc's timing was held by no row, and nothing tied the netlist to the RTL
      - the phases bench in signoff/sdm.toml with the project rows ``pc_lead`` (at least 1 ns) and ``pc_lag`` (at least 0.3 ns) at every corner, the same rows at the crossings; ``tests/test_logic_netlist.py`` compares netlist/logic.spice with logic/sdm_logic.sv instance by instance (cell and the net of every pin, with mutated copies of either file); the planted fault ``pc_early`` (pc's gate on l5 instead of lc, aimed at ``spec:pc_lead``)
-     - on a patched copy at commit e3b6859, pc_lead reads 0.61 ns at ff_cold and 0.80 ns at tt; in the CI run of 45fe38f both rows are met at the four corners (figures in the README's results table) and the faults check catches ``pc_early`` (6 of 6 faults); the crossings in doc/crossings.md
+     - on a patched copy at commit e3b6859, pc_lead reads 0.61 ns at ff_cold and 0.80 ns at tt; in the CI run of 45fe38f both rows are met at the four corners (figures in the README's results table) and the faults check catches ``pc_early`` (6 of 6 faults); at the five crossings (``make crossings`` on commit cb9ccf1, doc/crossings.md) pc_lead reads 1.24–2.39 ns and pc_lag 0.53–1.04 ns
    * - F16
      - records disagreed
      - each figure given once, from one named run: pc's lead and lag in the README's results table (the CI run), which the design notes, the verification notes and the logic's netlist refer to; failure note 43 names the circuit its own figures came from (bb863a0); the trajectory offset of pending's old row is gone with the row (failure note 48 keeps its own fit); the README quotes the int1 verdict line of the CI run it names, with the lock beside the clone

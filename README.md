@@ -122,7 +122,7 @@ Open (`signoff/pending`, each with its figure and reason): the decimator pair's 
 against the plan's 40 µW after three recorded attempts (failure notes, entry 52); CI's run time
 against its 30-minute aim; and the two blocks not drawn yet, int2 and the quantiser, whose locked
 rows (`signoff/int2.limits.toml`, `signoff/comp.limits.toml`) wait for their configurations. The
-crossings (`make crossings` on commit 50de069, doc/crossings.md) meet every bound since the
+crossings (`make crossings` on commit cb9ccf1, doc/crossings.md) meet every bound, the pc rows included, since the
 logic's cells are extracted (failure notes, entry 55).
 
 The pair's crosstalk is a long record and runs outside CI (`make crosstalk`, the pair on
