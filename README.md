@@ -69,7 +69,7 @@ logs; the commits after it change only documents). Its last lines: `SIGNOFF PASS
 not applicable: lef, rebuilt, goals` (the lock check ran, because the shared lock stood beside the
 clone) and `SIGNOFF OPEN sdm (not signed off): ...` (exit 0), with the six planted faults caught. Only a `SIGNOFF
 PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-`doc/datasheet.md` holds every row at every corner from the same run. Sources: **model**, the
+`doc/datasheet.md` holds every row at every corner from the CI run that it names, which is still that of e96077a: its generator needs a `make crosstalk` run of the same circuit, and that run (about 80 minutes) was not finished when this table was written. Sources: **model**, the
 real-number model with its parameters from block decks at that corner; **whole modulator, int1
 extracted**, a transistor bench of the whole modulator (one channel, or the I/Q pair where the
 row says so) in which bias, ota1 and int1_caps are their extracted layout (Magic, capacitance
