@@ -69,7 +69,7 @@ logs; the commits after it change only documents). Its last lines: `SIGNOFF PASS
 not applicable: lef, rebuilt, goals` (the lock check ran, because the shared lock stood beside the
 clone) and `SIGNOFF OPEN sdm (not signed off): ...` (exit 0), with the six planted faults caught. Only a `SIGNOFF
 PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
-`doc/datasheet.md` holds every row at every corner from the CI run that it names, which is still that of e96077a: its generator needs a `make crosstalk` run of the same circuit, and that run (about 80 minutes) was not finished when this table was written. Sources: **model**, the
+`doc/datasheet.md` holds every row at every corner from the same run, with the crosstalk of a `make crosstalk` run on the same commit. Sources: **model**, the
 real-number model with its parameters from block decks at that corner; **whole modulator, int1
 extracted**, a transistor bench of the whole modulator (one channel, or the I/Q pair where the
 row says so) in which bias, ota1 and int1_caps are their extracted layout (Magic, capacitance
@@ -126,7 +126,7 @@ crossings (`make crossings` on commit cb9ccf1, doc/crossings.md) meet every boun
 logic's cells are extracted (failure notes, entry 55).
 
 The pair's crosstalk is a long record and runs outside CI (`make crosstalk`, the pair on
-transistors at tt with int1 extracted, on the circuit and decks of commit ea1ab49): with a
+transistors at tt with int1 extracted, on commit 45fe38f, 78 minutes): with a
 −3.5 dBFS tone at 31.25 kHz on I and +0.1 FS on Q, the tone's bins in Q's 1024-decision
 bitstream read −139.5 dBFS against Q's own floor of −131.7 dBFS in three bins, so no line is
 resolved and any crosstalk lies below about −122 dBc. I's 1056 decisions beside Q are the single
