@@ -99,8 +99,12 @@ def decided_v2(states_path, pc_path, t_rel: float, count: int, vdd: float, tclk:
     tp, pc = c[:, 0], c[:, 1]
     up = np.nonzero((pc[:-1] < vdd / 2) & (pc[1:] >= vdd / 2))[0]
     rises = tp[up] + (vdd / 2 - pc[up]) / (pc[up + 1] - pc[up]) * (tp[up + 1] - tp[up])
+    t0 = t_rel - STATE_LEAD * tclk
+    if t0 < t[0] or t0 > t[-1]:
+        raise RecordError(f"state record spans {t[0] * 1e6:.2f} to {t[-1] * 1e6:.2f} us, state 0 needed "
+                          f"at {t0 * 1e6:.2f} us: truncated")
     out = np.empty(count)
-    out[0] = states(states_path, t_rel, 1, tclk)[1][0]
+    out[0] = np.interp(t0, t, v2)
     for j in range(1, count):
         end = t_rel + (j - STATE_LEAD) * tclk
         k = rises[(rises > end - tclk) & (rises <= end)]
