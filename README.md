@@ -68,7 +68,7 @@ an empty HOME and the shared folder beside it, 8 cores: signoff's `spec/values.c
 logs). The commits after it change documents, and one change to `sdm/record.py`:
 `decided_v2` takes state 0 from the state record it has already loaded instead of reading the file
 again, the same value within 1e-16 V on this run's dc records at tt; it was run by `make test`
-and on those records, not by a second CI run. Its last lines: `SIGNOFF PASS int1: 6 passed;
+and on those records, not by a second CI run. The CI run's last lines: `SIGNOFF PASS int1: 6 passed;
 not applicable: lef, rebuilt, goals` (the lock check ran, because the shared lock stood beside the
 clone) and `SIGNOFF OPEN sdm (not signed off): ...` (exit 0), with the six planted faults caught. Only a `SIGNOFF
 PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
