@@ -30,7 +30,6 @@ vss vss 0 0
 vcm0 vcm_s 0 {vcm}
 rcm vcm_s vcm 25
 iib vdd ibias {ibias}
-xbias vdd vss ibias vbn vbnc vbp vbpc bias
 
 * phases: pX rises t_nov after the other delayed phase falls; pXd = pX delayed by td.
 * Bench pulses through 50 ohm, 0.2 ns edges (the logic's hd netlist costs ~12 s a cycle;
@@ -90,7 +89,7 @@ rxn xn_s xn 100
 rwp wp_s w2p 100
 rwn wn_s w2n 100
 
-xint1 vdd vss xp xn d1p d1n w2p w2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
+xint1 vdd vss ibias xp xn d1p d1n w2p w2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int1
 xint2 vdd vss v1p v1n d2p d2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2

@@ -41,14 +41,13 @@ cwd   dout vss 10f
 
 * the loads: both integrators with their bias, x and both DACs at vcm (25 ohm a rail, 100 ohm
 * a side for x), and the comparator on v2
-xbias vdd vss ibias vbn vbnc vbp vbpc bias
 rxp   vcm_s xp 100
 rxn   vcm_s xn 100
 rd1p  vcm_s d1p 25
 rd1n  vcm_s d1n 25
 rd2p  vcm_s d2p 25
 rd2n  vcm_s d2n 25
-xint1 vdd vss xp xn d1p d1n v2p v2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
+xint1 vdd vss ibias xp xn d1p d1n v2p v2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int1
 xint2 vdd vss v1p v1n d2p d2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2

@@ -980,6 +980,28 @@ def draw_int1_caps(layout):
     return top
 
 
+# the top's ports, in the order of netlist/int1.spice, each labelled on a leaf's edge pin
+PORTS = ["vdd", "vss", "ibias", "xp", "xn", "dacp", "dacn", "v2p", "v2n", "outp", "outn", "vcm",
+         "vbn", "vbnc", "vbp", "vbpc", "rst", "rstb", "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d",
+         "p2db"]
+BIAS_PORTS = ["ibias", "vbn", "vbnc", "vbp", "vbpc"]
+
+
+def leaf_pin(cell, name):
+    """The pin shape (metal name, box in um) under the leaf's label name; the lowest if several."""
+    ly = cell.layout()
+    found = []
+    for metal in METALS:
+        labels = [t.text for t in cell.shapes(ly.layer(*LABEL[metal])).each()
+                  if t.is_text() and t.text.string == name]
+        for shape in cell.shapes(ly.layer(*PIN[metal])).each():
+            box = shape.box
+            if any(box.contains(db.Point(t.x, t.y)) for t in labels):
+                found.append((box.bottom, box.left, metal, box.to_dtype(ly.dbu)))
+    assert found, "no pin %s in %s" % (name, cell.name)
+    return min(found)[2:]
+
+
 def width(cell):
     """Width of a leaf's prBoundary (235/4)."""
     box = cell.bbox_per_layer(cell.layout().layer(*L["bound"]))
@@ -1001,6 +1023,10 @@ def main():
     wc, wo, yo = width(caps), width(ota), 30.0
     for cell, x, y in ((caps, 0, 0), (ota, wc, yo), (bias, wc + wo, yo)):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(q(x), q(y))))
+    for port in PORTS:
+        leaf, x, y = (bias, wc + wo, yo) if port in BIAS_PORTS else (caps, 0, 0)
+        layer, box = leaf_pin(leaf, port)
+        pin(top, layer, port, box.left + x, box.bottom + y, box.right + x, box.top + y)
     top.write("build/gds/int1.gds")
     print("int1: int1_caps %.3f, ota1 %.3f, bias %.3f um wide" % (wc, wo, width(bias)))
 

@@ -8,9 +8,8 @@
 * +/-0.5 V a side at full scale) | vrefp vrefn (1.4 V / 0.4 V) | vcm (0.9 V) | ibias (10 uA into the pin)
 * | dout (registered bitstream) | y (comparator decision, for benches)
 .subckt sdm vdd vss clk rst_n xp xn vrefp vrefn vcm ibias dout y
-xbias vdd vss ibias vbn vbnc vbp vbpc bias
 xlogic vdd vss clk rst_n p1 p1b p1d p1db p2 p2b p2d p2db rst rstb y dout pc logic
-xint1 vdd vss xp xn dac1p dac1n v2p v2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
+xint1 vdd vss ibias xp xn dac1p dac1n v2p v2n v1p v1n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int1
 xint2 vdd vss v1p v1n dac2p dac2n v2p v2n vcm vbn vbnc vbp vbpc rst rstb
 + p1 p1b p1d p1db p2 p2b p2d p2db int2
