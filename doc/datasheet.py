@@ -369,7 +369,7 @@ def main() -> int:
           "a bench holds a schematic cell, which the source column names); only SIGNOFF PASS is "
           "signed off.", "",
           "### signoff/sdm.toml", ""] + config_table("sdm", build) + [
-          "", "### signoff/int1.toml (the drawn leaves alone)", ""] + config_table("int1", build) + [
+          "", "### signoff/int1.toml (the drawn leaves and their top cell int1)", ""] + config_table("int1", build) + [
           ""] + pair_section(build, a.run, Path(a.crosstalk), a.crosstalk_run) + (
           decimator_section(build, a.run)) + [
           "", "## Model parameters at tt", "",

@@ -4,7 +4,7 @@ Design review
 The project's one review document: the review table (the design review of the plan, findings R1
 to R10, the design review of the first cut, F1 to F4, of the drawn core, the model and the
 logic, F5 to F11, of the plan for the Q channel and the decimator, P1 to P6, and of the comparator's decision, the
-logic's cells and the records, F12 to F16), each finding with the test or run in
+logic's cells and the records, F12 to F16, and of the drawn top cell, F17), each finding with the test or run in
 this project that answers it and its result; then the cases of the second review of the plan.
 
 Review table
@@ -153,6 +153,10 @@ figures, extracted where the first integrator is drawn.
      - records disagreed
      - each figure given once, from one named run: pc's lead and lag in the README's results table (the CI run), which the design notes, the verification notes and the logic's netlist refer to; failure note 43 names the circuit its own figures came from (bb863a0); the trajectory offset of pending's old row is gone with the row (failure note 48 keeps its own fit); the README quotes the int1 verdict line of the CI run it names, with the lock beside the clone
      - read in the README, the design notes, the verification notes, failure note 43 and the logic's netlist
+   * - F17
+     - the drawn top was never checked
+     - ``signoff/int1.toml``: the top, its ports labelled on the leaves' edge pins, to DRC and LVS against the int1 wrapper with bias; fault ``vbp_pin_shifted``
+     - ``signoff run`` on 2f4a52a: no DRC error, 79 devices and 26 ports match; fault caught
 
 Second review of the plan
 -------------------------

@@ -11,8 +11,9 @@ Letters, 2004, equation (4)); the second integrator is damped by Cd = Cint2/13.
 
 The whole modulator runs on transistors at every corner, alone and as the I/Q pair of a
 receiver (`netlist/sdm_iq.spice`: two whole channels sharing supply, clock, reset, references
-and vcm). Its first integrator (bias, ota1 and the int1_caps array) is drawn, passes DRC and LVS
-and is simulated from its extraction in every bench; int2, the comparator, the DACs and the
+and vcm). Its first integrator (bias, ota1 and the int1_caps array) is drawn; the three leaves
+and the top cell that joins them pass DRC and LVS, and the leaves are simulated from their
+extraction in every bench; int2, the comparator, the DACs and the
 logic are still schematics (the logic from the kit's hd cells as Magic extracts them from the
 kit's own layouts at build time). A
 real-number model takes its parameters from block decks at each corner, is held against the
@@ -39,8 +40,8 @@ and the two blocks not drawn yet.
 
 The comparator decides in the non-overlap gap before Φ1 (pc rises after Φ2d ends and at least
 1 ns before Φ1, the rows pc_lag and pc_lead below), on a v2 that is held and settled. One block a file in `netlist/` (bias, ota1, int1_caps, ota2,
-int2_caps, dac, comp, logic; the wrappers int1, int2, the top sdm and the pair sdm_iq only
-connect them); the drawn core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
+int2_caps, dac, comp, logic; the wrappers int1 (bias, ota1 and int1_caps, as drawn), int2, the
+top sdm and the pair sdm_iq only connect them); the drawn core's klayout.db script is `layout/int1.py`. Benches are plain ngspice decks in `benches/`; the
 product's measurement scripts are in `sdm/`; the error budget is `budget/budget.py`; the
 real-number model is in `model/`, the logic's and the decimator pair's RTL and benches in
 `logic/`, their flows in `flow/` (`run.py` and `cic.py`).
@@ -198,7 +199,8 @@ of the pair, and the model's agreement:
 
 Pass the tests: unit tests of the scripts, the model and the logic, the list of what is still
 open, the drawn core's GDS, the model's binary, then `signoff run` on every configuration in
-`signoff/` (`int1.toml`, the drawn leaves alone, and `sdm.toml`, the whole specification):
+`signoff/` (`int1.toml`, the drawn leaves and their top cell, and `sdm.toml`, the whole
+specification):
 
     make check
 
@@ -268,7 +270,7 @@ simulations one after another, since signoff counts it as one core.
 - `doc/design_review.rst`: the review table, one row a design-review finding (R1 to R10 of the
   plan, F1 to F4 of the first cut, F5 to F11 of the drawn core, the model and the logic, P1 to
   P6 of the plan for the Q channel and the decimator, F12 to F16 of the comparator's decision,
-  the logic's cells and the records) with its test or run and result, and the
-  cases of the second review of the plan.
+  the logic's cells and the records, F17 of the drawn top cell) with its test or run and result,
+  and the cases of the second review of the plan.
 - `doc/failures.md`: each design failure met, with cause and fix.
 - `doc/img/`: the plots that the documents show (generated).

@@ -391,3 +391,19 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     compares the two files instance by instance, and the slip is the planted fault pc_early
     (pc's gate on l5 instead of lc: pc_lead 0.61 ns at ff_cold and 0.80 ns at tt on a patched
     copy at commit e3b6859).
+
+## The drawn core's top cell
+
+58. **The drawn top could not be checked as one block** (review F17). layout/int1.py wrote the
+    top cell int1 with no label of its own, so its extraction had no ports, and
+    netlist/int1.spice left out the bias cell that the drawn top holds. Only the three leaves
+    were held to DRC and LVS, each alone, so a pin moved by one track at a shared edge passed
+    every check. Fix: the top labels each of its 26 ports on a leaf's edge pin, the int1 wrapper
+    holds the bias cell, and signoff/int1.toml lists the top with that wrapper and its leaves as
+    its schematic. Before the labels, its lvs read "the port vdd has no label on a drawn shape
+    of the top cell". The planted fault vbp_pin_shifted (ota1's vbp line 1 um above the bias
+    cell's pin) fails lvs:int1 while both leaves still match. Runs: `signoff run
+    signoff/int1.toml` on commit 2f4a52a, 79 devices and 26 ports match, no DRC violation.
+    With the bias cell moved into the wrapper, gres, ota1_settle and dc at tt read the same g
+    (0.012723), the same settling error (4.4e-04 %) and the same 256 decisions in each of the
+    three dc records as on the commit before it.
