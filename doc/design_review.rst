@@ -156,7 +156,7 @@ figures, extracted where the first integrator is drawn.
    * - F17
      - the drawn top was never checked
      - ``signoff/int1.toml``: the top, its ports labelled on the leaves' edge pins, to DRC and LVS against the int1 wrapper with bias; fault ``vbp_pin_shifted``
-     - ``signoff run`` on 2f4a52a: no DRC error, 79 devices and 26 ports match; fault caught
+     - CI of f031bc0: no DRC error, 79 devices and 26 ports match; fault caught
 
 Second review of the plan
 -------------------------

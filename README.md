@@ -64,15 +64,13 @@ and gives one word a channel every four clocks, flagged by one valid pulse:
 
 ## Results
 
-Figures from `signoff run` in the CI run of commit 45fe38f (`bash .ci/run` on a clean clone with
+Figures from `signoff run` in the CI run of commit f031bc0 (`bash .ci/run` on a clean clone with
 an empty HOME and the shared folder beside it, 8 cores: signoff's `spec/values.csv` and the bench
-logs). The commits after it change documents, and one change to `sdm/record.py`:
-`decided_v2` takes state 0 from the state record it has already loaded instead of reading the file
-again, the same value within 1e-16 V on this run's dc records at tt; it was run by `make test`
-and on those records, not by a second CI run. The CI run's last lines: `SIGNOFF PASS int1: 6 passed;
-not applicable: lef, rebuilt, goals` (the lock check ran, because the shared lock stood beside the
-clone) and `SIGNOFF OPEN sdm (not signed off): ...` (exit 0), with the six planted faults caught. Only a `SIGNOFF
-PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in `signoff/pending`.
+logs). The CI run's last lines: `SIGNOFF PASS int1: 6 passed; not applicable: lef, rebuilt, goals`
+(the lock check ran, because the shared lock stood beside the clone) and `SIGNOFF OPEN sdm (not
+signed off): ...` (exit 0), with the six planted faults of sdm.toml and the two of int1.toml
+caught. Only a `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure stands in
+`signoff/pending`.
 `doc/datasheet.md` holds every row at every corner from the same run, with the crosstalk of a `make crosstalk` run on the same commit. Sources: **model**, the
 real-number model with its parameters from block decks at that corner; **whole modulator, int1
 extracted**, a transistor bench of the whole modulator (one channel, or the I/Q pair where the
@@ -84,7 +82,7 @@ ff_cold 1.9 V −40 C.
 
 | figure (bench) | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 45.88 | 46.00 | 45.85 | 45.87 |
+| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 45.93 | 45.98 | 45.91 | 45.85 |
 | SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | whole modulator, int1 extracted | 46.99 (model on the same input: 43.27) | | | |
 | bitstream mean error at +0.5 FS, 256 decisions, I of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
 | bitstream mean error at −0.5 FS, 256 decisions, Q of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
@@ -95,13 +93,13 @@ ff_cold 1.9 V −40 C.
 | comparator decision time at 10 mV on int2's outputs, pc to y (the comp deck that dc runs) | reported | schematic | 0.85 ns | 1.16 ns | 1.06 ns | 0.71 ns |
 | supply current while converting, IBIAS included, one channel at +0.25 FS (dc) | ≤ 250 µA at tt | whole modulator, int1 extracted | 126.5 | 122.2 | 128.3 | 127.4 |
 | supply current of the pair, both IBIAS included (dc, printed) | reported | I/Q pair, int1 extracted | 253.1 | 244.5 | 256.7 | 255.0 |
-| image rejection of the pair at 32.3 kHz, least of five pairs of gres mismatch draws (iq, project row) | ≥ 60 dB at tt | model | 66.83 (gain error 0.0049 dB, phase error 0.041°) | | | |
+| image rejection of the pair at 32.3 kHz, least of five pairs of gres mismatch draws (iq, project row) | ≥ 60 dB at tt | model | 68.16 (gain error 0.0037 dB, phase error 0.037°) | | | |
 | start-up: clocks until both output CMs stay within 50 mV (startup) | ≤ 64 | whole modulator, int1 extracted | 8.7 | 7.7 | 8.7 | 8.7 |
 | resonator g, signed (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012723 | 0.012736 | 0.012727 | 0.012705 |
 | g over 20 mismatch samples at tt (gres) | 0.0118–0.0139 | int1 extracted, int2 schematic | 0.012702–0.012737 | | | |
 | OTA1 phase margin in its Φ2 network (ota1_ac; int1.toml's ota1_pm_drawn) | ≥ 60° | extracted | 98.4 | 107.5 | 105.1 | 93.6 |
 | OTA1 least gain over ±0.5 V (ota1_dc) | ≥ 50 dB | extracted | 69.6 | 71.0 | 68.4 | 68.6 |
-| OTA1 settling error, largest step (ota1_settle, int2 as load) | ≤ 0.2 % | int1 extracted, int2 schematic | 4.4e-04 | 4.8e-03 | 4.4e-04 | 1.3e-04 |
+| OTA1 settling error, largest step (ota1_settle, int2 as load) | ≤ 0.2 % | int1 extracted, int2 schematic | 4.4e-04 | 4.9e-03 | 3.8e-04 | 1.9e-04 |
 | OTA2 phase margin in its Φ2 network (ota2_ac) | ≥ 45° | schematic | 95.5 | 108.6 | 100.3 | 92.6 |
 | comparator offset, σ over 20 mismatch samples at tt, on int2's outputs (comp) | reported | schematic | 4.95 mV | | | |
 | comparator offset that the model takes, mismatch draw seed 1 (model's comp deck) | reported | schematic | −4.65 mV | −3.38 mV | −5.29 mV | −3.82 mV |
@@ -144,7 +142,7 @@ The sine record at tt from the same CI run (whole modulator, int1 extracted; plo
 `sdm/plot_spectrum.py` from the run's `records.txt`, generated file): 46.99 dB, counting every
 in-band bin but DC 0–1 and the tone ± 1, beside the model on the same input samples from the same
 reset state, 43.27 dB (thermal noise estimate off). The two loops take the same 91 decisions,
-with held states 1.3 % apart (RMS), then part, so the two figures are two realisations: a
+with held states 1.4 % apart (RMS), then part, so the two figures are two realisations: a
 1024-decision record's SNDR moves by several dB with the tone's phase. The 4096-decision record
 of `make sine-long` at tt (circuit of commit bb863a0, before the logic's junction estimate and
 the charge tolerance) read 46.37 dB against the model's 44.11 dB on its input, with no decision
@@ -156,17 +154,17 @@ the model's kT/C and OTA noise are estimates (.noise).
 The model bench's sweep at each corner in the same CI run (model; parameters from that corner's
 block runs, the comparator's offset from mismatch draw seed 1; plotted by `doc/datasheet.py`,
 generated file). The peak-SNDR rows rest on it (the results table): 0.85 dB over the 45 dB row at
-its worst, ss_hot.
+its worst, ff_cold.
 
-Run time: the CI run above took 44.8 minutes of wall time and 236.5 CPU minutes on 8 cores
+Run time: the CI run above took 41.2 minutes of wall time and 230.9 CPU minutes on 8 cores
 (`/usr/bin/time`: real, and user plus system), with nothing else running. The sine record at tt
-(1092 clocks in one ngspice thread, after its block decks) ended at minute 32.6; the dc bench's
-runs ended at 30.4 (tt), 28.7 (ss_cold), 25.7 (ss_hot) and 30.1 (ff_cold) minutes, and the
-planted faults took 12.1 minutes after the last bench (cd_uncrossed's model runs, whose block
-decks now include the comparator on int2's outputs; pc_early 2.1 minutes). ngspice's own counts
-a clock: the sine record 1330 Newton iterations and 324 time points (1.60 s of CPU); one channel
-in dc 1176 to 1437 iterations and 286 to 340 time points (1.31 to 1.75 s); the pair 1163 to 1467
-and 280 to 346 (3.51 to 4.08 s). With the logic's cells extracted the sine record takes 17 %
+(1092 clocks in one ngspice thread, after its block decks) ended at minute 29.9; the dc bench's
+runs ended at 29.8 (tt), 28.1 (ss_cold), 26.5 (ss_hot) and 29.8 (ff_cold) minutes, and the
+planted faults took 11.2 minutes after the last bench (mostly cd_uncrossed's model runs, whose
+block decks include the comparator on int2's outputs). ngspice's own counts a clock: the sine
+record 1330 Newton iterations and 324 time points (1.46 s of CPU); one channel in dc 1176 to
+1437 iterations and 286 to 340 time points (1.29 to 1.58 s); the pair 1163 to 1467 and 280 to
+346 (3.86 to 4.40 s). With the logic's cells extracted the sine record takes 17 %
 fewer iterations a clock than in the CI run of e96077a (1607 and 383), which took 57.4 minutes
 and 291.4 CPU minutes. The seconds depend on the host's load; the counts do not. The aim of 30
 minutes and 200 CPU minutes is missed and listed in `signoff/pending`. `make demo` takes 10
@@ -211,7 +209,7 @@ Wall times on this 8-core machine:
 |---|---|---|
 | `make setup` | the Python packages that the scripts and tests import | under a minute |
 | `make demo` | the main job (above) | 10 minutes (3 cores) |
-| `make check` | the tests (above); what `.ci/run` calls | 45 minutes on 8 cores (CI run above) |
+| `make check` | the tests (above); what `.ci/run` calls | 41 minutes on 8 cores (CI run above) |
 | `make test` | unit tests of the scripts, the model and the logic | 25 seconds |
 | `make sim BENCH=name [CORNER=c]` | one bench at one corner (default tt) from whichever configuration lists it; without BENCH it refuses to start | comp 2 min, phases 40 s, ota1_ac 5 s, gres 45 s, startup 3 min, iq 4 min, model 7 min, dc 26 to 29 min, sine 32 min |
 | `make sine-long` | the 4096-decision sine record at tt beside the model | 3 hours, measured before the charge tolerance of failure note 50, which makes a clock about 1.9 times dearer |

@@ -406,4 +406,5 @@ Runs are `signoff run` of configurations of the drawn leaves alone (drc, lvs, pe
     signoff/int1.toml` on commit 2f4a52a, 79 devices and 26 ports match, no DRC violation.
     With the bias cell moved into the wrapper, gres, ota1_settle and dc at tt read the same g
     (0.012723), the same settling error (4.4e-04 %) and the same 256 decisions in each of the
-    three dc records as on the commit before it.
+    three dc records as on the commit before it. In the CI run of f031bc0 every row is met as
+    before at every corner.
