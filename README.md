@@ -128,7 +128,7 @@ crossings (`make crossings` on commit cb9ccf1, doc/crossings.md) meet every boun
 logic's cells are extracted (failure notes, entry 55).
 
 The pair's crosstalk is a long record and runs outside CI (`make crosstalk`, the pair on
-transistors at tt with int1 extracted, on commit 45fe38f, 78 minutes): with a
+transistors at tt with int1 extracted, on commit f031bc0, 79 minutes): with a
 −3.5 dBFS tone at 31.25 kHz on I and +0.1 FS on Q, the tone's bins in Q's 1024-decision
 bitstream read −139.5 dBFS against Q's own floor of −131.7 dBFS in three bins, so no line is
 resolved and any crosstalk lies below about −122 dBc. I's 1056 decisions beside Q are the single
