@@ -980,11 +980,17 @@ def draw_int1_caps(layout):
     return top
 
 
-# the top's ports, in the order of netlist/int1.spice, each labelled on a leaf's edge pin
-PORTS = ["vdd", "vss", "ibias", "xp", "xn", "dacp", "dacn", "v2p", "v2n", "outp", "outn", "vcm",
-         "vbn", "vbnc", "vbp", "vbpc", "rst", "rstb", "p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d",
-         "p2db"]
-BIAS_PORTS = ["ibias", "vbn", "vbnc", "vbp", "vbpc"]
+BIAS_PORTS = ["ibias", "vbn", "vbnc", "vbp", "vbpc"]   # labelled on the bias cell's pins
+
+
+def schematic_ports(path, name):
+    """Port names of .subckt name in a SPICE file, continuation lines joined."""
+    text = open(path).read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            return words[2:]
+    raise SystemExit("no .subckt %s in %s" % (name, path))
 
 
 def leaf_pin(cell, name):
@@ -1023,7 +1029,7 @@ def main():
     wc, wo, yo = width(caps), width(ota), 30.0
     for cell, x, y in ((caps, 0, 0), (ota, wc, yo), (bias, wc + wo, yo)):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(q(x), q(y))))
-    for port in PORTS:
+    for port in schematic_ports("netlist/int1.spice", "int1"):
         leaf, x, y = (bias, wc + wo, yo) if port in BIAS_PORTS else (caps, 0, 0)
         layer, box = leaf_pin(leaf, port)
         pin(top, layer, port, box.left + x, box.bottom + y, box.right + x, box.top + y)
