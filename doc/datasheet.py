@@ -41,7 +41,8 @@ NOT_SPICE = {"logic_tb": "RTL (Verilator, around the model)", "logic_reset": "RT
 FOOT = {
     "comp_offset": "sigma of 20 mismatch samples at tt",
     "int1_area": "the int1_caps array; the abutted top with ota1 and bias is 184.4 x 118.0 um",
-    "sndr_peak": "thermal noise in the model is an estimate: kT/C computed, OTA noise from .noise",
+    "sndr_peak": "tone at 32.3 kHz (bin 331 of 65536); with a tone near 60 kHz the loop peaks below "
+                 "45 dB; thermal noise in the model is an estimate: kT/C computed, OTA noise from .noise",
     "sndr_peak_stretch": "stretch row: printed, gates nothing",
     "flow_gap": "simulated at ff_cold by the flow bench",
 }
@@ -340,7 +341,9 @@ def main() -> int:
           "6.4 MHz clock (OSR 16), 1.8 V. Its loop is a double-delay resonator: two delaying "
           "integrators share a local feedback g = Cg/Cint1 = 1/78 that puts the noise-transfer "
           "zeros near their optimum, NTF(z) = 1 - 2z^-1 + (1+g)z^-2; the second integrator is "
-          "damped by Cd = Cint2/13.", "",
+          "damped by Cd = Cint2/13 (eps2 = 1/13), which moves the zeros inside the unit circle to "
+          "radius 0.967, so the built loop's NTF has the zeros of z^2 - (2 - eps2)z + 1 - eps2 + g; "
+          "the formula above is the undamped loop's.", "",
           "## Pins (top cell sdm, netlist/sdm.spice)", "",
           "| pin | direction | function |", "|---|---|---|",
           "| vdd, vss | supply | 1.7 to 1.9 V |",

@@ -4,7 +4,7 @@ Design review
 The project's one review document: the review table (the design review of the plan, findings R1
 to R10, the design review of the first cut, F1 to F4, of the drawn core, the model and the
 logic, F5 to F11, of the plan for the Q channel and the decimator, P1 to P6, and of the comparator's decision, the
-logic's cells and the records, F12 to F16, and of the drawn top cell, F17), each finding with the test or run in
+logic's cells and the records, F12 to F16, of the drawn top cell, F17, and of the documents' claims, F18), each finding with the test or run in
 this project that answers it and its result; then the cases of the second review of the plan.
 
 Review table
@@ -157,6 +157,10 @@ figures, extracted where the first integrator is drawn.
      - the drawn top was never checked
      - ``signoff/int1.toml``: the top, its ports labelled on the leaves' edge pins, to DRC and LVS against the int1 wrapper with bias; fault ``vbp_pin_shifted``
      - CI of f031bc0: no DRC error, 79 devices and 26 ports match; fault caught
+   * - F18
+     - documents claimed the undamped NTF, no tone
+     - README and datasheet: zeros at radius 0.967, tone named; ``budget/budget.py``, loop as built, 8 phases
+     - 46.44 dB at bin 331, 44.85 at 619, 44.44 at 661
 
 Second review of the plan
 -------------------------

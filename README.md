@@ -7,7 +7,9 @@ SKY130 for one I or Q channel of a narrowband receiver's baseband: 200 kHz band,
 integrators share a local feedback g = Cg/Cint1 = 1/78 that moves the noise-transfer zeros off DC
 to their optimum, NTF(z) = 1 - 2z^-1 + (1+g)z^-2 (Chang and Dung, "Resonator-based multi-stage
 sigma-delta modulator for wideband applications with improved dynamic range", Electronics
-Letters, 2004, equation (4)); the second integrator is damped by Cd = Cint2/13.
+Letters, 2004, equation (4)); the second integrator is damped by Cd = Cint2/13 (eps2 = 1/13),
+which moves the zeros inside the unit circle to radius 0.967, so the built loop's NTF has the
+zeros of z^2 - (2 - eps2)z + 1 - eps2 + g; the formula above is the undamped loop's.
 
 The whole modulator runs on transistors at every corner, alone and as the I/Q pair of a
 receiver (`netlist/sdm_iq.spice`: two whole channels sharing supply, clock, reset, references
@@ -82,7 +84,7 @@ ff_cold 1.9 V −40 C.
 
 | figure (bench) | limit | source | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model) | ≥ 45 dB (stretch 50) | model | 45.93 | 45.98 | 45.91 | 45.85 |
+| peak SNDR in 200 kHz, 65536 samples, 8 tone phases (model); tone at 32.3 kHz (bin 331 of 65536); with a tone near 60 kHz the loop peaks below 45 dB | ≥ 45 dB (stretch 50) | model | 45.93 | 45.98 | 45.91 | 45.85 |
 | SNDR of a 1024-decision sine record, −3.5 dBFS at 31.25 kHz (sine) | ≥ 40 dB at tt | whole modulator, int1 extracted | 46.99 (model on the same input: 43.27) | | | |
 | bitstream mean error at +0.5 FS, 256 decisions, I of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
 | bitstream mean error at −0.5 FS, 256 decisions, Q of the pair (dc) | ≤ 3 % FS | I/Q pair, int1 extracted | 1.56 | 1.56 | 1.56 | 1.56 |
@@ -268,7 +270,8 @@ simulations one after another, since signoff counts it as one core.
 - `doc/design_review.rst`: the review table, one row a design-review finding (R1 to R10 of the
   plan, F1 to F4 of the first cut, F5 to F11 of the drawn core, the model and the logic, P1 to
   P6 of the plan for the Q channel and the decimator, F12 to F16 of the comparator's decision,
-  the logic's cells and the records, F17 of the drawn top cell) with its test or run and result,
+  the logic's cells and the records, F17 of the drawn top cell, F18 of the documents' claims)
+  with its test or run and result,
   and the cases of the second review of the plan.
 - `doc/failures.md`: each design failure met, with cause and fix.
 - `doc/img/`: the plots that the documents show (generated).
