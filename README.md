@@ -158,18 +158,22 @@ block runs, the comparator's offset from mismatch draw seed 1; plotted by `doc/d
 generated file). The peak-SNDR rows rest on it (the results table): 0.85 dB over the 45 dB row at
 its worst, ff_cold.
 
-Run time: the CI run above took 41.2 minutes of wall time and 230.9 CPU minutes on 8 cores
-(`/usr/bin/time`: real, and user plus system), with nothing else running. The sine record at tt
-(1092 clocks in one ngspice thread, after its block decks) ended at minute 29.9; the dc bench's
-runs ended at 29.8 (tt), 28.1 (ss_cold), 26.5 (ss_hot) and 29.8 (ff_cold) minutes, and the
-planted faults took 11.2 minutes after the last bench (mostly cd_uncrossed's model runs, whose
-block decks include the comparator on int2's outputs). ngspice's own counts a clock: the sine
-record 1330 Newton iterations and 324 time points (1.46 s of CPU); one channel in dc 1176 to
-1437 iterations and 286 to 340 time points (1.29 to 1.58 s); the pair 1163 to 1467 and 280 to
-346 (3.86 to 4.40 s). With the logic's cells extracted the sine record takes 17 %
-fewer iterations a clock than in the CI run of e96077a (1607 and 383), which took 57.4 minutes
-and 291.4 CPU minutes. The seconds depend on the host's load; the counts do not. The aim of 30
-minutes and 200 CPU minutes is missed and listed in `signoff/pending`. `make demo` takes 10
+Run time: the last CI run, of commit 4f37549 (documents changed only after f031bc0), took 67.0
+minutes of wall time and 368.9 CPU minutes on 8 cores (`/usr/bin/time`: real, and user plus
+system), with nothing else running; each of the 98 values of its `spec/values.csv`, rounded as
+here, stands in this README. Its ngspice counts a clock are within 0.3 % of f031bc0's, but cost
+more CPU on this host: the sine record (1092 clocks in one ngspice thread, after its block decks) 1327
+Newton iterations and 323 time points a clock at 2.40 s of CPU (1.46 s in f031bc0's run), ending
+at minute 49.5 of signoff's run; one channel in dc 1176 to 1437 iterations and 286 to 340 time
+points at 2.27 to 2.48 s (1.29 to 1.58 s); the pair 1163 to 1467 and 280 to 346 at 6.69 to
+8.22 s (3.86 to 4.40 s). The dc bench's runs ended at 48.3 (tt), 47.6 (ss_cold), 43.7 (ss_hot)
+and 51.5 (ff_cold) minutes, and the planted faults took 14.5 minutes after the last bench
+(mostly cd_uncrossed's model runs, whose block decks include the comparator on int2's outputs).
+The CI run of f031bc0 (sine record 1330 and 324) took 41.2 minutes and 230.9 CPU minutes (the sine
+record ended at minute 29.9, the faults 11.2 minutes). With the logic's cells extracted the sine
+record takes 17 % fewer iterations a clock than in the CI run of e96077a (1607 and 383), which
+took 57.4 minutes and 291.4 CPU minutes. The seconds depend on the host; the counts do not. The
+aim of 30 minutes and 200 CPU minutes is missed and listed in `signoff/pending`. `make demo` takes 10
 minutes on 3 cores; `doc/verification.md` gives each bench's share.
 
 ### Run-time changes, before and after

@@ -155,6 +155,7 @@ from the run folders' file times (wall minutes a bench run).
 | commit e96077a (the decimator pair) | 57.4 | 291.4 | dc at ff_cold, ended 51.1 minutes in; the sine record ended at 50.6 |
 | commit 45fe38f (the logic's cells extracted, the comparator's deck on int2's outputs, the phases bench in the sign-off) | 44.8 | 236.5 | the sine record, ended 32.6 minutes in; dc ended at 25.7 to 30.4; the planted faults 12.1 minutes after the last bench |
 | commit f031bc0 (the drawn top int1 held to DRC and LVS, the bias cell inside the int1 wrapper) | 41.2 | 230.9 | the sine record, ended 29.9 minutes in; dc ended at 26.5 to 29.8; the planted faults 11.2 minutes after the last bench |
+| commit 4f37549 (documents only after f031bc0; ngspice counts a clock within 0.3 % of f031bc0's, about 1.6 times the CPU a clock on this host) | 67.0 | 368.9 | dc at ff_cold, ended 51.5 minutes in; the sine record ended at 49.5; the planted faults 14.5 minutes after the last bench |
 
 Wall minutes a run in the CI run of 41beb92, from the run folders (several runs at once on
 8 cores; each command bench runs its simulations one after another):
